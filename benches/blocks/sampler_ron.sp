@@ -1,0 +1,63 @@
+sampler_ron: on-resistance of the p-side sampling path against input level
+
+* supplies and references
+vdd vdd 0 {vdd}
+vss vss 0 0
+vrefp vrefp_source 0 {1.0 + 0}
+rrefp vrefp_source vrefp 20
+vrefn vrefn_source 0 {0.2 + 0}
+rrefn vrefn_source vrefn 20
+vcmt vcmt_source 0 {0.7 + 0}
+rcmt vcmt_source vcmt 20
+
+* controls, held in track
+vtrack track_source 0 {vdd}
+rtrack track_source track 100
+vhold hold_source 0 {vdd}
+rhold hold_source hold_top 100
+vcode code_source 0 0
+rcode3 code_source coarse3 100
+rcode2 code_source coarse2 100
+rcode1 code_source coarse1 100
+rcode0 code_source coarse0 100
+rcentre code_source centre 100
+
+* input
+vinp vinp_source 0 0.6
+rinp vinp_source vinp 50
+vinn vinn_source 0 {0.6 + 0}
+rinn vinn_source vinn 50
+
+xdut vinp vinn vrefp vrefn vcmt track hold_top coarse3 coarse2 coarse1 coarse0 centre topp topn vdd vss sampler
+cloadp topp 0 30f
+cloadn topn 0 30f
+
+* Hold every p-side bottom plate 1 mV below the input pin and sum the currents. The caps block DC,
+* so this current flows through the TGs alone.
+vdrop vinp plate_level 1m
+vprobe3 plate_level xdut.bottom_p3 0
+vprobe2 plate_level xdut.bottom_p2 0
+vprobe1 plate_level xdut.bottom_p1 0
+vprobe0 plate_level xdut.bottom_p0 0
+vprobec plate_level xdut.bottom_p_centre 0
+vprobet plate_level xdut.bottom_p_term 0
+
+* Both top plates sit 1 mV below vcmt, so the short TG carries nothing and each reset switch is seen alone
+vtopdrop vcmt top_level 1m
+vtopp top_level topp 0
+vtopn top_level topn 0
+
+.control
+dc vinp 0.2 1.0 0.01
+let ron = -1m / i(vdrop)
+let ron_max_ohm = vecmax(ron)
+let ron_200mv_ohm = ron[0]
+let ron_400mv_ohm = ron[20]
+let ron_600mv_ohm = ron[40]
+let ron_700mv_ohm = ron[50]
+let ron_800mv_ohm = ron[60]
+let ron_1000mv_ohm = ron[80]
+let ron_top_ohm = vecmax(-1m / i(vtopp))
+print ron_top_ohm ron_max_ohm ron_200mv_ohm ron_400mv_ohm ron_600mv_ohm ron_700mv_ohm ron_800mv_ohm ron_1000mv_ohm
+.endc
+.end

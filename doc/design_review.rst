@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and were given only the
+requirements and the plan. They worked concrete cases through it by hand and reported faults that they could
+show. A second reading of the plan added three cases (R1 to R3). The table keeps each failing case, its
+severity, the fix, and the test or run that covers it. "Pending" means the covering run comes with a part that
+is not built yet (the corners, mismatch, the real-number model or the drawn core) and is listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - In the fine phase at ff_hot the fine bottom plates leave the amplifier's output common mode (about
+       0.98 V) for the reference mean (0.6 V), and the comparator's common mode falls to about 0.4 V, where its
+       input pair is at threshold.
+     - serious
+     - At the fine sample the dummy capacitors (about 3/8 of C_F, both sides alike) go to vdd, which tracks
+       vdd - I·R_L, so the common mode stays between 0.6 and 0.8 V.
+     - ``selfcal`` prints the fine top plates' common mode over clocks 8 to 15 (``fine_cm_min_v``,
+       ``fine_cm_max_v``) at tt; ``fine_dac_steps`` prints it at tt, ss_cold and ff_hot; ``comparator_decide``
+       decides 1 mV at 0.6 and 0.8 V. The whole-circuit run at ff_hot comes with the corners (pending).
+   * - DR2
+     - The coarse top plates sit at vcmt + k·(DAC - vin), so the amplifier sees -r, and the fine phase reads
+       α·(F - A(u)). With one decision sense everywhere, codes mirror within each coarse step and the trims go
+       to a rail.
+     - serious
+     - A rising fine code lowers F. A high decision clears the trial bit in the coarse phase and keeps it in
+       the fine phase and in both calibration searches (see R2).
+     - The sequencer bench (``tests/sequencer``) converts a slow ramp over D = 512 to 575 after calibration
+       with no falling code and no trim at a rail; ``selfcal`` converts on transistors. A whole-circuit ramp
+       comes with the model's bench (pending).
+   * - DR3
+     - One control named track on both the sampler and the fine array would make the fine bottom plates leave
+       the amplifier at the end of clock 2, so every coarse decision reads a frozen DAC.
+     - serious
+     - fine_dac has its own control, follow (clocks 0 to 7), and the frame table lists track, hold_top,
+       follow and reset_top clock by clock.
+     - The sequencer bench checks every control clock by clock; ``selfcal`` at tt checks c through the
+       converted codes.
+   * - DR4
+     - At G = 5.5 the segment-0 start needs 12 LSB of offset trim, plus 4 LSB of amplifier offset and 3 LSB of
+       comparator offset. The 19 LSB exceed a ±16 LSB trim.
+     - serious
+     - The offset trim is 9 bits signed, ±32 LSB in 1/8 LSB steps, in an 18-clock frame. A search that ends at
+       a rail raises a sticky flag.
+     - The sequencer bench drives an offset search past its range in both directions and checks the rail and
+       the flag. ``model_linearity`` with forced ±3σ offsets comes with the model (pending).
+   * - DR5
+     - With C_F/256 a fine LSB and 1/8 LSB trim steps, the trim unit would be 0.29 fF, below the kit's smallest
+       MIM capacitor. Sizing it up makes C_F 4 pF and the transfer too slow.
+     - serious
+     - C_F is about 0.6 pF a side. Whole-LSB trim bits sit in the main array, and the 1/2, 1/4 and 1/8 LSB bits
+       behind a divide-by-8 bridge. No drawn capacitor is below 1.3 µm².
+     - ``tests/test_fine_dac_caps.py`` reads every cap_cmim of the fine array; ``amp_step`` and the block run of
+       residue_amp loaded by fine_dac (README) give the settling at tt. DRC comes with the drawing (pending).
+   * - DR6
+     - An uncalibrated comparator offset of σ = 5 mV uses 3.9 LSB of the ±4 LSB overrange at G = 3.1, and the
+       coarse steps get missing codes.
+     - minor
+     - Comparator offset σ ≤ 3 mV at its input (input pair 8/0.3 µm). If it misses, one more calibration
+       frame can null it for the coarse decisions.
+     - Mismatch runs of the comparator and ``model_linearity`` at ff_hot with a forced 3σ offset come with
+       mismatch and the model (pending).
+   * - DR7
+     - A minimum-length transmission gate at ss_cold is open around 0.6 V, and its track distortion misses
+       the SFDR stretch row.
+     - minor
+     - Sampling gates at L = 0.3 µm with R_on at most 120 Ω over 0.2 to 1.0 V at ss_cold.
+     - ``sampler_ron`` prints 104.9 Ω at ss_cold (schematic). The track HD3 run comes with the model's tone
+       bench (pending).
+   * - DR8
+     - An input within 1/8 LSB above the start of segment 7 can resolve in segment 6, whose slope
+       ``selfcal`` does not calibrate.
+     - minor
+     - The four inputs sit at least 0.35 LSB inside the segment (D = 376.35, 377.2, 382.8, 383.65).
+     - ``selfcal`` logs the coarse code, s and d of each input.
+   * - DR9
+     - At 3 MS/s the 10.4 ns clock halves leave too little time for a slow decision and the settling after
+       saturation, and the model has no term for either.
+     - minor
+     - Comparator decision at most 8 ns at ss_cold; the model takes settling and decision time from block
+       runs at each clock rate.
+     - ``comparator_decide`` prints 1.35 ns for 1 mV at ss_cold (schematic). The 48 MHz coarse-phase run comes
+       with the model (pending).
+   * - DR10
+     - CI time was underestimated (each mismatch sample needs its own block runs, and the core's DRC, LVS and
+       extraction were left out).
+     - minor
+     - The budget is restated and every run's time is recorded.
+     - CI's wall time is recorded in the README.
+   * - R1
+     - A -1 dBFS, 0.98 MHz input slews at 4.4 mV/ns, and its current through a weak hold_top switch leaves
+       u0 of several LSB across the amplifier input when the top plates open. The fine array then stores
+       A(u0), not A(0), which shifts the coarse thresholds.
+     - serious
+     - The hold_top switches are at most 150 Ω a side at ss_cold (131 Ω by ``sampler_ron``), and a
+       transmission gate shorts topp to topn while hold_top is asserted.
+     - ``sampler_ron`` at ss_cold. The u0 term of the model and near-Nyquist conversions on transistors come
+       with the model (pending).
+   * - R2
+     - The fine phase has the opposite decision sense to the coarse phase: with one sense, conversions and both
+       calibration searches run to a rail.
+     - serious
+     - The sequencer keeps the trial bit on a high decision from clock 8 on and in both calibration searches,
+       and clears it on a high in the coarse phase.
+     - The sequencer bench; ``selfcal`` on transistors.
+   * - R3
+     - No block owned the order in which the top-plate and bottom-plate switches open at the end of clocks 2
+       and 7, so routed skew could open the sampling gates while the top plates are still held.
+     - serious
+     - The sampler keeps its gates on until its own hold_top switches have opened, and closes its reference
+       switches only after the gates are off. fine_dac does the same for follow after reset_top.
+     - ``sampler_track`` with track arriving 0.5 ns early (order margin 0.26 ns at ff_hot);
+       ``fine_dac_order`` with follow arriving 0.5 ns early (the follow switches open 0.34 ns after the reset
+       switches at ff_hot, and the reference rails close 0.07 ns after that).
+
+No requirement or limit was eased by any fix.
