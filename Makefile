@@ -6,22 +6,21 @@ BUILD := build
 .PHONY: all cells rtl test signoff clean selfcal
 all: cells rtl
 
-COSIM := selfcal_top segment7_top power_top
-rtl: $(COSIM:%=$(BUILD)/cosim/%.vvp)
+# one wrapper, built once for each whole-converter bench with its tester's parameters
+COSIM_SOURCES := rtl/sequencer.sv benches/cosim/endpoint_tester.sv benches/cosim/converter_top.sv
+rtl: $(BUILD)/cosim/selfcal_top.vvp $(BUILD)/cosim/segment7_top.vvp $(BUILD)/cosim/power_top.vvp
 
-$(BUILD)/cosim/%.vvp: benches/cosim/%.sv benches/cosim/endpoint_tester.sv rtl/sequencer.sv
+$(BUILD)/cosim/selfcal_top.vvp: $(COSIM_SOURCES)
 	@mkdir -p $(BUILD)/cosim
-	iverilog -g2012 -o $@ rtl/sequencer.sv benches/cosim/endpoint_tester.sv $<
+	iverilog -g2012 -o $@ $(COSIM_SOURCES)
 
-cells: $(CELLS:%=$(BUILD)/cells/%.spice)
+$(BUILD)/cosim/segment7_top.vvp: $(COSIM_SOURCES)
+	@mkdir -p $(BUILD)/cosim
+	iverilog -g2012 -Pconverter_top.CALIBRATE=0 -Pconverter_top.CODES='"codes.hex"' -o $@ $(COSIM_SOURCES)
 
-# xschem comments out the top .subckt, so it is restored here for use by the SPICE above
-$(BUILD)/cells/%.spice: cells/%.sch
-	@mkdir -p $(BUILD)/cells/raw $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(BUILD)/cells/raw $< >$(BUILD)/cells/raw/$*.log 2>&1
-	@! grep -q 'IS MISSING' $(BUILD)/cells/raw/$*.spice || { grep 'IS MISSING' $(BUILD)/cells/raw/$*.spice; exit 1; }
-	sed -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
-	    -e '/^\*\*\.subckt /{s/^\*\*//;:a' -e 'n;s/^\*+/+/;ta' -e '}' $(BUILD)/cells/raw/$*.spice >$@
+$(BUILD)/cosim/power_top.vvp: $(COSIM_SOURCES)
+	@mkdir -p $(BUILD)/cosim
+	iverilog -g2012 -Pconverter_top.CALIBRATE=0 -Pconverter_top.CONVERSIONS=8 -o $@ $(COSIM_SOURCES)
 
 # the project's tests, then signoff on every configuration; the pending list is printed first
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

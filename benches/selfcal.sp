@@ -82,10 +82,10 @@ cdecision decision 0 5f
 xadc vinp vinn vrefp vrefn vcmt ibias clk track hold_top follow reset_top centre coarse3 coarse2 coarse1 coarse0 seg2 seg1 seg0 bit3 bit2 bit1 bit0 offset8 offset7 offset6 offset5 offset4 offset3 offset2 offset1 offset0 slope6 slope5 slope4 slope3 slope2 slope1 slope0
 + decision decision_b vdd 0 hawsegsar
 
-.save v(xadc.fine_topp) v(xadc.fine_topn) v(a_follow) v(a_track) v(a_valid) v(a_done)
+.save v(xadc.fine_topp) v(xadc.fine_topn) v(a_follow) v(a_track) v(a_valid) v(clk)
 .tran 1n 9u
 .control
 run
-wrdata selfcal.dat v(xadc.fine_topp) v(xadc.fine_topn) v(a_follow) v(a_track) v(a_valid)
+wrdata selfcal.dat v(xadc.fine_topp) v(xadc.fine_topn) v(a_follow) v(a_track) v(a_valid) v(clk)
 .endc
 .end

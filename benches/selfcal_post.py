@@ -23,8 +23,8 @@ def main():
     print(f"max_error_lsb = {abs(max_abs_error(errors))}")
     print(f"rail_flag = {max(one['rail'] for one in conversions)}")
 
-    times, topp, topn, follow, track, _ = read_columns(folder / "selfcal.dat", 5)
-    least, greatest = fine_phase_common_mode(times, topp, topn, follow, track, vdd / 2)
+    times, topp, topn, follow, track, _, clock = read_columns(folder / "selfcal.dat", 6)
+    least, greatest = fine_phase_common_mode(times, topp, topn, follow, track, clock, vdd / 2)
     print(f"fine_cm_min_v = {least:.4f}")
     print(f"fine_cm_max_v = {greatest:.4f}")
 

@@ -81,11 +81,19 @@ def read_columns(path, count):
     return [list(column) for column in zip(*rows)]
 
 
-def fine_phase_common_mode(times, topp, topn, follow, track, threshold):
-    """(least, greatest) common mode of the fine top plates while neither follow nor track is asserted."""
-    levels = [(p + n) / 2 for p, n, f, t in zip(topp, topn, follow, track) if f < threshold and t < threshold]
+def fine_phase_common_mode(times, topp, topn, follow, track, clock, threshold):
+    """(least, greatest) common mode of the fine top plates at the comparator's decisions of the fine phase.
+
+    A decision is a rising clock edge, read at the last sample before it, while neither follow nor track is
+    asserted. The switching spikes between decisions are no part of what the comparator sees.
+    """
+    levels = []
+    for index in range(1, len(times)):
+        rising = clock[index - 1] < threshold <= clock[index]
+        if rising and follow[index - 1] < threshold and track[index - 1] < threshold:
+            levels.append((topp[index - 1] + topn[index - 1]) / 2)
     if not levels:
-        raise MeasurementError("the run has no fine phase (follow and track never both low)")
+        raise MeasurementError("the run has no decision in a fine phase (follow and track never both low at a clock edge)")
     return min(levels), max(levels)
 
 

@@ -62,21 +62,25 @@ def test_no_conversion_fails():
         max_abs_error([])
 
 
-def test_fine_phase_common_mode_reads_only_the_fine_phase():
-    times = [0, 1, 2, 3, 4]
-    topp = [0.9, 0.71, 0.64, 0.75, 0.9]
-    topn = [0.9, 0.69, 0.66, 0.77, 0.9]
-    follow = [1.2, 0, 0, 0, 1.2]
-    track = [1.2, 0, 0, 0, 0]
-    assert fine_phase_common_mode(times, topp, topn, follow, track, 0.6) == pytest.approx((0.65, 0.76))
-    # swapped order of the extremes
-    assert fine_phase_common_mode(times, topp[::-1], topn[::-1], follow[::-1], [0, 0, 0, 0, 1.2], 0.6) == \
-        pytest.approx((0.65, 0.76))
+def test_fine_phase_common_mode_reads_only_fine_decisions():
+    # a rising edge after samples 1, 3 and 5; the first is in the track phase, and sample 4 is a spike
+    times = [0, 1, 2, 3, 4, 5, 6]
+    clock = [0, 0, 1.2, 0, 0, 0, 1.2]
+    topp = [0.9, 0.9, 0.9, 0.64, 0.99, 0.75, 0.75]
+    topn = [0.9, 0.9, 0.9, 0.66, 0.99, 0.77, 0.77]
+    follow = [0, 0, 0, 0, 0, 0, 0]
+    track = [1.2, 1.2, 1.2, 0, 0, 0, 0]
+    clock[3], clock[4] = 0, 1.2
+    assert fine_phase_common_mode(times, topp, topn, follow, track, clock, 0.6) == pytest.approx((0.65, 0.76))
+    # the extremes in the other order
+    topp[3], topp[5] = 0.75, 0.64
+    topn[3], topn[5] = 0.77, 0.66
+    assert fine_phase_common_mode(times, topp, topn, follow, track, clock, 0.6) == pytest.approx((0.65, 0.76))
 
 
 def test_fine_phase_missing_fails():
     with pytest.raises(MeasurementError):
-        fine_phase_common_mode([0, 1], [0.7, 0.7], [0.7, 0.7], [1.2, 1.2], [0, 0], 0.6)
+        fine_phase_common_mode([0, 1], [0.7, 0.7], [0.7, 0.7], [1.2, 1.2], [0, 0], [0, 1.2], 0.6)
 
 
 def test_average_power_known_answer():

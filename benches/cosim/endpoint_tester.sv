@@ -6,7 +6,7 @@ module endpoint_tester #(
     parameter int SETTLE_CLOCKS = 1,
     parameter bit CALIBRATE = 1'b1,
     parameter logic [7:0] SLOPE_MASK = 8'h80,
-    parameter string CODE_FILE = ""
+    parameter CODE_FILE = ""
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -1,7 +1,12 @@
-// d_cosim wrapper of the selfcal bench: the sequencer and the bench-side tester
+// d_cosim wrapper of the whole-converter benches: the sequencer and the bench-side tester. Each bench builds
+// it with its own parameters (see the Makefile).
 `timescale 1ns/1ps
 
-module selfcal_top (
+module converter_top #(
+    parameter bit CALIBRATE = 1'b1,
+    parameter int CONVERSIONS = 4,
+    parameter CODES = ""
+) (
     input  logic [2:0]  digital_in,
     output logic [31:0] controls,
     output logic [5:0]  bench_lines
@@ -24,7 +29,7 @@ module selfcal_top (
         .offset, .slope, .cal_point, .code, .valid, .rail
     );
 
-    endpoint_tester tester (
+    endpoint_tester #(.CALIBRATE(CALIBRATE), .CONVERSIONS(CONVERSIONS), .CODE_FILE(CODES)) tester (
         .clk, .rst_n, .cal_point, .valid, .code, .coarse, .seg, .fine_bit, .rail,
         .mode, .start, .load, .load_addr, .load_data, .select, .done
     );
