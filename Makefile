@@ -6,6 +6,16 @@ BUILD := build
 .PHONY: all cells rtl test signoff clean selfcal
 all: cells rtl
 
+cells: $(CELLS:%=$(BUILD)/cells/%.spice)
+
+# xschem comments out the top .subckt, so it is restored here for use by the SPICE above
+$(BUILD)/cells/%.spice: cells/%.sch
+	@mkdir -p $(BUILD)/cells/raw $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(BUILD)/cells/raw $< >$(BUILD)/cells/raw/$*.log 2>&1
+	@! grep -q 'IS MISSING' $(BUILD)/cells/raw/$*.spice || { grep 'IS MISSING' $(BUILD)/cells/raw/$*.spice; exit 1; }
+	sed -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+	    -e '/^\*\*\.subckt /{s/^\*\*//;:a' -e 'n;s/^\*+/+/;ta' -e '}' $(BUILD)/cells/raw/$*.spice >$@
+
 # one wrapper, built once for each whole-converter bench with its tester's parameters
 COSIM_SOURCES := rtl/sequencer.sv benches/cosim/endpoint_tester.sv benches/cosim/converter_top.sv
 rtl: $(BUILD)/cosim/selfcal_top.vvp $(BUILD)/cosim/segment7_top.vvp $(BUILD)/cosim/power_top.vvp

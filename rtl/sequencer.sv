@@ -284,6 +284,15 @@ module sequencer (
         slope_drive = 7'(rounded + 12'sd64);
     endfunction
 
+    // trial slices, outside the process below
+    logic [2:0] trial_segment;
+    logic [3:0] trial_coarse, trial_fine;
+    logic [5:0] trial_slope;
+    assign trial_segment = trial[2:0];
+    assign trial_coarse  = trial[3:0];
+    assign trial_fine    = trial[3:0];
+    assign trial_slope   = trial[5:0];
+
     // controls of clock n
     always_comb begin
         track     = 1'b1;
@@ -303,20 +312,20 @@ module sequencer (
             reset_top = clock_index == 5'd7;
             follow    = clock_index <= 5'd7;
             centre    = clock_index >= 5'd7;
-            coarse    = coarse_search ? trial[3:0] : coarse_code;
+            coarse    = coarse_search ? trial_coarse : coarse_code;
 
             if (clock_index >= 5'd8) begin
                 case (kind)
                     CONVERT: begin
                         if (clock_index <= 5'd10) begin
-                            seg      = trial[2:0];
+                            seg      = trial_segment;
                             fine_bit = 4'd4;
-                            offset   = offset_code[trial[2:0]];
+                            offset   = offset_code[trial_segment];
                         end else begin
                             seg      = segment;
-                            fine_bit = trial[3:0];
+                            fine_bit = trial_fine;
                             offset   = offset_code[segment];
-                            slope    = slope_drive(slope_code[segment], trial[3:0]);
+                            slope    = slope_drive(slope_code[segment], trial_fine);
                         end
                     end
                     CAL_OFFSET: begin
@@ -328,7 +337,7 @@ module sequencer (
                         seg      = segment;
                         fine_bit = in_segment;
                         offset   = offset_code[segment];
-                        slope    = 7'(trial[5:0]) + 7'd32;
+                        slope    = 7'(trial_slope) + 7'd32;
                     end
                 endcase
             end
