@@ -24,9 +24,10 @@ is not built yet (the corners, mismatch, the real-number model or the drawn core
      - serious
      - At the fine sample the dummy capacitors (about 3/8 of C_F, both sides alike) go to vdd, which tracks
        vdd - I·R_L, so the common mode stays between 0.6 and 0.8 V.
-     - ``selfcal`` prints the fine top plates' common mode over clocks 8 to 15 (``fine_cm_min_v``,
-       ``fine_cm_max_v``) at tt; ``fine_dac_steps`` prints it at tt, ss_cold and ff_hot; ``comparator_decide``
-       decides 1 mV at 0.6 and 0.8 V. The whole-circuit run at ff_hot comes with the corners (pending).
+     - ``selfcal`` prints the fine top plates' common mode at every fine-phase decision (``fine_cm_min_v``,
+       ``fine_cm_max_v``): 0.750 V at tt, 0.812 V at ss_cold and 0.679 V at ff_hot on the schematic. The
+       12 mV over the budget at ss_cold is listed as open. ``comparator_decide`` decides 1 mV at 0.6 and 0.8 V
+       at every corner (row ``comparator_decision``).
    * - DR2
      - The coarse top plates sit at vcmt + k·(DAC - vin), so the amplifier sees -r, and the fine phase reads
        α·(F - A(u)). With one decision sense everywhere, codes mirror within each coarse step and the trims go
@@ -74,8 +75,8 @@ is not built yet (the corners, mismatch, the real-number model or the drawn core
        the SFDR stretch row.
      - minor
      - Sampling gates at L = 0.3 µm with R_on at most 120 Ω over 0.2 to 1.0 V at ss_cold.
-     - ``sampler_ron`` prints 104.9 Ω at ss_cold (schematic). The track HD3 run comes with the model's tone
-       bench (pending).
+     - Row ``sampling_gate_ohm`` (``sampler_ron``), 104.9 Ω at ss_cold on the schematic. The track HD3 run
+       comes with the model's tone bench (pending).
    * - DR8
      - An input within 1/8 LSB above the start of segment 7 can resolve in segment 6, whose slope
        ``selfcal`` does not calibrate.
@@ -88,8 +89,8 @@ is not built yet (the corners, mismatch, the real-number model or the drawn core
      - minor
      - Comparator decision at most 8 ns at ss_cold; the model takes settling and decision time from block
        runs at each clock rate.
-     - ``comparator_decide`` prints 1.35 ns for 1 mV at ss_cold (schematic). The 48 MHz coarse-phase run comes
-       with the model (pending).
+     - Row ``comparator_decision`` (``comparator_decide``), 1.38 ns for 1 mV at ss_cold on the schematic. The
+       48 MHz coarse-phase run comes with the model (pending).
    * - DR10
      - CI time was underestimated (each mismatch sample needs its own block runs, and the core's DRC, LVS and
        extraction were left out).
@@ -103,8 +104,8 @@ is not built yet (the corners, mismatch, the real-number model or the drawn core
      - serious
      - The hold_top switches are at most 150 Ω a side at ss_cold (131 Ω by ``sampler_ron``), and a
        transmission gate shorts topp to topn while hold_top is asserted.
-     - ``sampler_ron`` at ss_cold. The u0 term of the model and near-Nyquist conversions on transistors come
-       with the model (pending).
+     - Row ``top_switch_ohm`` (``sampler_ron``), 131 Ω at ss_cold on the schematic. The u0 term of the model
+       and near-Nyquist conversions on transistors come with the model (pending).
    * - R2
      - The fine phase has the opposite decision sense to the coarse phase: with one sense, conversions and both
        calibration searches run to a rail.
@@ -118,8 +119,9 @@ is not built yet (the corners, mismatch, the real-number model or the drawn core
      - serious
      - The sampler keeps its gates on until its own hold_top switches have opened, and closes its reference
        switches only after the gates are off. fine_dac does the same for follow after reset_top.
-     - ``sampler_track`` with track arriving 0.5 ns early (order margin 0.26 ns at ff_hot);
-       ``fine_dac_order`` with follow arriving 0.5 ns early (the follow switches open 0.34 ns after the reset
-       switches at ff_hot, and the reference rails close 0.07 ns after that).
+     - Rows ``sampler_switch_order`` (``sampler_track``, track 0.5 ns early, 0.26 ns of margin at ff_hot),
+       ``fine_follow_order`` and ``fine_rail_order`` (``fine_dac_order``, follow 0.5 ns early: the follow
+       switches open 0.34 ns after the reset switches at ff_hot, and the reference rails close 0.07 ns after
+       that).
 
 No requirement or limit was eased by any fix.

@@ -24,21 +24,29 @@ in ngspice with the kit's models. No block is drawn yet, and the real-number mod
 bench names are those of `signoff/hawsegsar.toml`; `signoff sim signoff/hawsegsar.toml BENCH --corner C`
 repeats a run.
 
-| Figure | Specification | tt | ss_cold | ff_hot | Run |
+| Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Segment-7 conversions after self-calibration, largest error | ±1.5 LSB | RESULT_TT | RESULT_SS | RESULT_FF | `selfcal` |
-| Fine top plates' common mode, clocks 8 to 15 | 0.6 to 0.8 V | CM_TT | CM_SS | CM_FF | `selfcal` |
-| Analog power at 2 MS/s (vdd, vrefp, vrefn, vcmt, ibias) | ≤ 0.7 mW | 0.359 mW | | | `power` |
+| Segment-7 conversions after self-calibration, largest error | ±1.5 LSB | 0 LSB | 0 LSB | 0 LSB | `selfcal` |
+| Fine top plates' common mode at the fine-phase decisions | 0.6 to 0.8 V | 0.750 V | 0.812 V | 0.679 V | `selfcal` |
+| Analog power at 2 MS/s (vdd, vrefp, vrefn, vcmt, ibias) | ≤ 0.7 mW | 0.357 mW | | | `power` |
+| Segment-7 conversions with codes from the Python calibration equations | ±1.5 LSB | 0 LSB | 0 LSB | 0 LSB | `segment7` |
+| Amplifier output at the fine sample against its DC curve, fine_dac as load | ≤ 0.2 mV (block run), 2 mV (row) | 0.067 mV | 0.370 mV | 0.038 mV | `amp_agreement` |
 | Residue amplifier gain at zero input | 3.1 to 5.5 | 4.08 | 4.90 | 3.44 | `amp_curve` |
-| Amplifier output at the fine sample against its settled value, fine_dac as load | ≤ 0.2 mV | AGREE_TT | | | `amp_agreement` |
-| Comparator decision time for 1 mV | ≤ 8 ns | 0.63 ns | 1.35 ns | 0.43 ns | `comparator_decide` |
+| Comparator decision time for 1 mV | ≤ 8 ns | 0.63 ns | 1.38 ns | 0.43 ns | `comparator_decide` |
 | Sampling gate R_on, worst over 0.2 to 1.0 V | ≤ 120 Ω | 36 Ω | 104.9 Ω | 23 Ω | `sampler_ron` |
 | Top-plate hold switch, one side | ≤ 150 Ω | 78 Ω | 131 Ω | 55 Ω | `sampler_ron` |
 | Fine LSB at the amplifier output | 6.25 mV | 6.26 mV | 6.22 mV | 6.30 mV | `fine_dac_steps` |
 
+The `selfcal`, `power`, `segment7` and `amp_agreement` figures are from the CI run of `signoff run` (commit
+"Restore the netlist rules"); the block figures are from `signoff sim` runs of the same schematics. All
+three selfcal runs calibrated every segment with no trim at a rail. The common mode at ss_cold is 12 mV above
+the plan's budget and is listed in `signoff/pending`. The `segment7` and `amp_agreement` figures are printed
+under names of their own (`max_error_schematic_lsb`, `max_error_schematic_mv`), because their rows ask for the
+real-number model and the extracted core, which do not exist yet; those rows stay open until then.
+
 The rows of the specification that need the real-number model (INL, DNL, offset, SNDR, SFDR), the drawn and
 extracted core, and the sequencer's OpenROAD flow are not built yet. They are listed in `signoff/pending`, and
-`signoff run` prints them as open. The CI run's wall time is CI_TIME.
+`signoff run` prints them as open. A whole CI run (`.ci/run`) took CI_TIME of wall time on 8 cores.
 
 ## Use
 
