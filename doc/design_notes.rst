@@ -40,7 +40,11 @@ A whole-converter transient at tt ran at about 7 s of CPU for every clock with r
 times slower at 1e-4. Most of the time goes into the PSP models of about 900 transistors, 678 of them in the
 fine array, which had per-bit gating logic for its reference switches. The fine array was reworked to drive
 each bottom plate from one inverter on gated reference rails (one rail pair a side), which keeps the
-break-before-make but does it once for the whole array.
+break-before-make but does it once for the whole array. It now has 272 transistors, with every step of
+``fine_dac_steps`` unchanged to four digits, and ``selfcal`` runs at about 0.5 us of circuit time a minute, so a
+whole calibration and four conversions take about 20 minutes a corner. The price is a little more load on the
+amplifier (0.783 pF at tt, 0.791 pF at ss_cold, against 0.8 pF), because the floating rails follow the
+amplifier through the plate drivers during follow.
 
 Fine array unit capacitor
 -------------------------
@@ -73,3 +77,13 @@ when it sees cal_point return to 15, one clock after the sequencer has gone idle
 sequencer saw start and mode both high and began a second calibration. A calibration now begins only on a
 rising edge of start, while conversions still run for as long as start is high. The sequencer bench keeps start
 high through every calibration frame and checks that no second calibration begins; it fails on the old logic.
+
+Amplifier settling at ss_cold
+-----------------------------
+
+``amp_agreement`` holds each of 41 inputs for one clock after a step of about 90 mV and compares the output
+at the fine sample with the DC curve. It gives 0.067 mV at tt and 0.038 mV at ff_hot, but 0.370 mV at ss_cold
+at u = -60 mV, the edge of the range, against the plan's 0.2 mV. The load resistors are at their high corner
+and cold, so the time constant is longest there, and the error is largest where the pair is most compressed.
+The row's limit of 2 mV is far away, but the plan's settling budget is missed at that corner, and the item is
+listed until the amplifier or its load is changed.

@@ -37,8 +37,9 @@ repeats a run.
 | Top-plate hold switch, one side | ≤ 150 Ω | 78 Ω | 131 Ω | 55 Ω | `sampler_ron` |
 | Fine LSB at the amplifier output | 6.25 mV | 6.26 mV | 6.22 mV | 6.30 mV | `fine_dac_steps` |
 
-The `selfcal`, `power`, `segment7` and `amp_agreement` figures are from the CI run of `signoff run` (commit
-"Restore the netlist rules"); the block figures are from `signoff sim` runs of the same schematics. All
+The `selfcal`, `power`, `segment7` and `amp_agreement` figures are from the CI runs of `signoff run` on this
+commit's schematics; the block figures are from `signoff sim` runs of the same schematics, and the block rows
+of the design review (R_on, switch order, decision time) are judged in the same CI run. All
 three selfcal runs calibrated every segment with no trim at a rail. The common mode at ss_cold is 12 mV above
 the plan's budget and is listed in `signoff/pending`. The `segment7` and `amp_agreement` figures are printed
 under names of their own (`max_error_schematic_lsb`, `max_error_schematic_mv`), because their rows ask for the
@@ -46,7 +47,7 @@ real-number model and the extracted core, which do not exist yet; those rows sta
 
 The rows of the specification that need the real-number model (INL, DNL, offset, SNDR, SFDR), the drawn and
 extracted core, and the sequencer's OpenROAD flow are not built yet. They are listed in `signoff/pending`, and
-`signoff run` prints them as open. A whole CI run (`.ci/run`) took CI_TIME of wall time on 8 cores.
+`signoff run` prints them as open. A whole CI run (`.ci/run`, build, tests and `signoff run`) took 951 s of wall time on 8 cores; the longest single run is `selfcal` at one corner, about 16 minutes.
 
 ## Use
 
@@ -57,7 +58,8 @@ Icarus Verilog 13 and `signoff` installed), from the repository's root:
     .ci/run          # installs the Python packages, builds everything and runs `make test`
 
 `make test` is the test command. It runs the project's own tests (`pytest tests`) and then `signoff run` on
-every configuration in `signoff/`.
+every configuration in `signoff/`. Every ngspice run goes through signoff, whose start-up file sets one
+thread (`num_threads=1`), and the benches use fixed inputs and no random sources.
 
 The project needs `signoff`, the machine's sign-off command, which judges every row of the specification. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. While rows stay in `signoff/pending` the verdict
