@@ -14,64 +14,13 @@ from hawsegsar.measure import (SEGMENT7_INPUTS, MeasurementError, code_errors, m
 COARSE = 5
 RESET_RELEASE = 40e-9
 
-CONTROLS = ("track hold_top follow reset_top centre coarse3 coarse2 coarse1 coarse0 seg2 seg1 seg0 bit3 bit2 bit1 bit0 "
-            "offset8 offset7 offset6 offset5 offset4 offset3 offset2 offset1 offset0 "
-            "slope6 slope5 slope4 slope3 slope2 slope1 slope0").split()
-BENCH_LINES = "select3 select2 select1 select0 valid done".split()
-
-CONVERTER = """
-.include "{root}/spice/hawsegsar.spice"
-
-* supplies and references
-vsup vdd_source 0 {{vdd}}
-rsup vdd_source vdd 0.5
-vrefp_source refp_source 0 {{1.0 + 0}}
-rrefp refp_source vrefp 10
-crefp vrefp 0 100p
-vrefn_source refn_source 0 {{0.2 + 0}}
-rrefn refn_source vrefn 10
-crefn vrefn 0 100p
-vcmt_source cmt_source 0 {{0.7 + 0}}
-rcmt cmt_source vcmt 50
-ccmt vcmt 0 100p
-vbias_supply bias_supply 0 {{vdd}}
-ibias bias_supply ibias 25u
-rbias bias_supply ibias 2meg
-
-* clock and reset
-vclk clk_source 0 pulse(0 {{vdd}} {half:.6g} 100p 100p {high:.6g} {period:.6g})
-rclk clk_source clk 50
-vreset reset_source 0 pwl(0 0 {release:.6g} 0 {release_end:.6g} {{vdd}})
-rreset reset_source rst_n 50
-
-* inputs chosen by the tester's select, 9 to 12
-.param lsb={{1.6/1024}}
-bselect input_code 0 v = 8*(v(a_select3) > {{vdd/2}}) + 4*(v(a_select2) > {{vdd/2}}) + 2*(v(a_select1) > {{vdd/2}}) + (v(a_select0) > {{vdd/2}})
-bdiff input_diff 0 v = {{lsb}}*((v(input_code) < 9.5 ? {in9} : v(input_code) < 10.5 ? {in10} : v(input_code) < 11.5 ? {in11} : {in12}) - 512)
-binp inp_source 0 v = 0.6 + v(input_diff)/2
-binn inn_source 0 v = 0.6 - v(input_diff)/2
-rinp inp_source vinp 50
-rinn inn_source vinn 50
-
-* sequencer with the loaded codes, and the tester
-abridge_in [clk rst_n decision] [d_clk d_rst_n d_decision] bridge_in
-.model bridge_in adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=20p fall_delay=20p)
-asequencer [d_clk d_rst_n d_decision] [{digital_outputs}] sequencer_cosim
-.model sequencer_cosim d_cosim simulation="ivlng" sim_args=["./segment7_top.vvp"] delay=50p
-abridge_idle_high [d_track d_hold_top d_follow d_reset_top] [a_track a_hold_top a_follow a_reset_top] bridge_inverted
-abridge_out [{bridged}] [{analog}] bridge_out
-.model bridge_out dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=100p t_fall=100p input_load=1e-15)
-* track, hold_top, follow and reset_top come inverted from the wrapper, so they idle high in the operating point
-.model bridge_inverted dac_bridge(out_low={{vdd}} out_high=0 out_undef={{vdd/2}} t_rise=100p t_fall=100p input_load=1e-15)
-
-* control lines into the blocks
-{control_lines}
-cdecision decision 0 5f
-
-xadc vinp vinn vrefp vrefn vcmt ibias clk {controls}
-+ decision decision_b vdd 0 hawsegsar
-
-.save v(a_done)
+# The converter is the selfcal bench's own deck, with this bench's sequencer build and its own ending.
+TEMPLATE = ROOT / "benches" / "selfcal.sp"
+TEMPLATE_EDITS = (
+    (".include ../spice/hawsegsar.spice", f'.include "{ROOT}/spice/hawsegsar.spice"'),
+    ('sim_args=["$ROOT/build/cosim/selfcal_top.vvp"]', 'sim_args=["./segment7_top.vvp"]'),
+)
+ENDING = """.save v(a_done)
 .tran 1n {stop:.6g}
 .control
 run
@@ -81,16 +30,17 @@ meas tran done_level find v(a_done) at={stop_read:.6g}
 
 
 def converter_body(stop):
-    analog_controls = [f"a_{name}" for name in CONTROLS]
-    digital = [f"d_{name}" for name in CONTROLS + BENCH_LINES]
-    bridged = digital[4:]
-    return CONVERTER.format(
-        root=ROOT, half=PERIOD / 2, high=PERIOD / 2 - 100e-12, period=PERIOD, release=RESET_RELEASE,
-        release_end=RESET_RELEASE + 100e-12, in9=SEGMENT7_INPUTS[9], in10=SEGMENT7_INPUTS[10], in11=SEGMENT7_INPUTS[11],
-        in12=SEGMENT7_INPUTS[12], digital_outputs=" ".join(digital), bridged=" ".join(bridged),
-        analog=" ".join(name.replace("d_", "a_", 1) for name in bridged),
-        control_lines="\n".join(f"r_{name} a_{name} {name} 100" for name in CONTROLS), controls=" ".join(CONTROLS),
-        stop=stop, stop_read=stop - 1e-9)
+    """The selfcal deck without its title, calibration ending and .end, run to stop with the tester's done read."""
+    text = TEMPLATE.read_text()
+    for old, new in TEMPLATE_EDITS:
+        if text.count(old) != 1:
+            raise BlockRunError(f"{TEMPLATE.name} no longer holds {old!r} exactly once")
+        text = text.replace(old, new)
+    body = text.split("\n", 1)[1]
+    if body.count("\n.save ") != 1 or f"reset_source 0 pwl(0 0 {RESET_RELEASE * 1e9:g}n" not in body:
+        raise BlockRunError(f"{TEMPLATE.name} no longer has the ending or the reset that this bench expects")
+    body = body[:body.index("\n.save ") + 1]
+    return body + ENDING.format(stop=stop, stop_read=stop - 1e-9)
 
 
 def main():

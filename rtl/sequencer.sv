@@ -286,11 +286,10 @@ module sequencer (
 
     // trial slices, outside the process below
     logic [2:0] trial_segment;
-    logic [3:0] trial_coarse, trial_fine;
+    logic [3:0] trial_nibble;
     logic [5:0] trial_slope;
     assign trial_segment = trial[2:0];
-    assign trial_coarse  = trial[3:0];
-    assign trial_fine    = trial[3:0];
+    assign trial_nibble  = trial[3:0];
     assign trial_slope   = trial[5:0];
 
     // controls of clock n
@@ -312,7 +311,7 @@ module sequencer (
             reset_top = clock_index == 5'd7;
             follow    = clock_index <= 5'd7;
             centre    = clock_index >= 5'd7;
-            coarse    = coarse_search ? trial_coarse : coarse_code;
+            coarse    = coarse_search ? trial_nibble : coarse_code;
 
             if (clock_index >= 5'd8) begin
                 case (kind)
@@ -323,9 +322,9 @@ module sequencer (
                             offset   = offset_code[trial_segment];
                         end else begin
                             seg      = segment;
-                            fine_bit = trial_fine;
+                            fine_bit = trial_nibble;
                             offset   = offset_code[segment];
-                            slope    = slope_drive(slope_code[segment], trial_fine);
+                            slope    = slope_drive(slope_code[segment], trial_nibble);
                         end
                     end
                     CAL_OFFSET: begin
