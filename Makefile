@@ -3,10 +3,14 @@ XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := sampler residue_amp fine_dac comparator
 BUILD := build
 
-.PHONY: all cells rtl test signoff clean selfcal
-all: cells rtl
+.PHONY: all cells rtl layout core-picture test signoff clean selfcal crossings
+all: cells rtl layout
 
-cells: $(CELLS:%=$(BUILD)/cells/%.spice)
+cells: $(CELLS:%=$(BUILD)/cells/%.spice) $(BUILD)/cells/core.spice
+
+# the core's netlist carries its two leaf cells, so signoff and LVS find them beside it
+$(BUILD)/cells/core.spice: spice/core.spice $(BUILD)/cells/residue_amp.spice $(BUILD)/cells/comparator.spice
+	cat $^ >$@
 
 # xschem comments out the top .subckt, so it is restored here for use by the SPICE above
 $(BUILD)/cells/%.spice: cells/%.sch
@@ -15,6 +19,21 @@ $(BUILD)/cells/%.spice: cells/%.sch
 	@! grep -q 'IS MISSING' $(BUILD)/cells/raw/$*.spice || { grep 'IS MISSING' $(BUILD)/cells/raw/$*.spice; exit 1; }
 	sed -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 	    -e '/^\*\*\.subckt /{s/^\*\*//;:a' -e 'n;s/^\*+/+/;ta' -e '}' $(BUILD)/cells/raw/$*.spice >$@
+
+# the core's layout: Magic places the kit's generators, then EXTBlock goes over the rppd bodies that Magic leaves bare
+MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: $(BUILD)/layout/core.gds
+
+$(BUILD)/layout/core.gds: scripts/core_layout.tcl scripts/core_extblock.py
+	rm -rf $(BUILD)/layout
+	mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/scripts/core_layout.tcl </dev/null >core_layout.log 2>&1
+	@test -s $@ || { grep -i error $(BUILD)/layout/core_layout.log; exit 1; }
+	python3 scripts/core_extblock.py $@
+
+# the picture of the layout in the documents, committed with its script
+core-picture: $(BUILD)/layout/core.gds
+	python3 scripts/core_picture.py $< doc/figures/core_layout.png
 
 # one wrapper, built once for each whole-converter bench with its tester's parameters
 COSIM_SOURCES := rtl/sequencer.sv benches/cosim/endpoint_tester.sv benches/cosim/converter_top.sv
@@ -42,6 +61,15 @@ test: all
 # the main job: calibration and the four segment-7 conversions at the typical corner
 selfcal: all
 	signoff sim signoff/hawsegsar.toml selfcal --corner tt
+
+# Crossings of the ranges, outside CI: every block's shortest bench at four corners, selfcal at two
+CROSSING_BENCHES := sampler_ron sampler_track amp_curve amp_step fine_dac_steps fine_dac_order comparator_decide
+crossings: all
+	@mkdir -p $(BUILD)/crossings
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_cold,ff_hot_low,ss_cold_bcs,ff_hot_wcs \
+	    -j 4 --out $(BUILD)/crossings/blocks | tee $(BUILD)/crossings/blocks.log
+	signoff sim benches/crossings.toml selfcal --corner ff_hot_low,ss_cold_bcs \
+	    -j 2 --out $(BUILD)/crossings/selfcal | tee $(BUILD)/crossings/selfcal.log
 
 clean:
 	rm -rf $(BUILD)

@@ -1,4 +1,4 @@
-"""amp_agreement: residue_amp at the fine sample, loaded by fine_dac, against its own DC curve."""
+"""amp_agreement: the core's amplifier at the fine sample, loaded by fine_dac, against its own DC curve."""
 
 import sys
 from pathlib import Path
@@ -20,9 +20,10 @@ def main():
     moving = amp_at_fine_sample(setting, POINTS, COARSE_STEP)
     error, worst_u = worst_disagreement(POINTS, moving, steady)
 
-    # The row's figure, max_error_mv, is kept for the model against the extracted core. Until then the
-    # schematic's own agreement is printed under a name of its own, so that the row stays open.
-    print(f"max_error_schematic_mv = {error * 1e3:.4f}")
+    # The row's figure, max_error_mv, is kept for the model against the extracted core. Until the model
+    # exists, the extracted core's agreement with its own DC curve is printed under a name of its own,
+    # so that the row stays open.
+    print(f"max_error_extracted_mv = {error * 1e3:.4f}")
     print(f"worst_u_mv = {worst_u * 1e3:.1f}")
     for u, transient, dc in zip(POINTS, moving, steady):
         print(f"u {u * 1e3:+6.1f} mV: transient {transient * 1e3:9.3f} mV, DC {dc * 1e3:9.3f} mV, "

@@ -69,9 +69,9 @@ def main():
     measured = {one["select"]: one for one in conversions}
 
     # results
-    # The row's figure, max_error_lsb, is kept for codes from the real-number model on the extracted core. Until
-    # then the same error is printed under a name of its own, so that the row stays open.
-    print(f"max_error_schematic_lsb = {abs(max_abs_error(errors))}")
+    # The row's figure, max_error_lsb, is kept for codes from the real-number model. Until then the error with
+    # codes from the calibration equations is printed under a name of its own, so that the row stays open.
+    print(f"max_error_equation_codes_lsb = {abs(max_abs_error(errors))}")
     for select, level in SEGMENT7_INPUTS.items():
         model_code, found = predicted[select], measured[select]
         print(f"input {level}: predicted segment {model_code.segment} fine {model_code.fine} code {model_code.code}, "

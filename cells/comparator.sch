@@ -41,55 +41,55 @@ C {lab_pin.sym} 320 170 0 0 {name=l13 lab=clki}
 C {lab_pin.sym} 280 200 0 0 {name=l14 lab=clkb}
 C {lab_pin.sym} 320 230 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 320 200 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 900 0 0 {name=M0 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 900 0 0 {name=M0 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 720 870 0 0 {name=l17 lab=tail}
 C {lab_pin.sym} 680 900 0 0 {name=l18 lab=clki}
 C {lab_pin.sym} 720 930 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 720 900 0 0 {name=l20 lab=vss}
-T {tail: fast discharge, 1 mV decided in under 8 ns at ss_cold} 760 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 700 0 0 {name=M1 l=0.3u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {tail 1/0.5 um: it limits the evaluation current, so the pair integrates longer and the latch offset is divided by more gain} 760 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 700 0 0 {name=M1 l=0.5u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+as=5.44p ad=5.44p ps=32.68u pd=32.68u}
 C {lab_pin.sym} 620 670 0 0 {name=l21 lab=p}
 C {lab_pin.sym} 580 700 0 0 {name=l22 lab=inp}
 C {lab_pin.sym} 620 730 0 0 {name=l23 lab=tail}
 C {lab_pin.sym} 620 700 0 0 {name=l24 lab=vss}
-T {input pair: L above minimum for offset, sigma about 2.5 mV} 660 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 700 0 0 {name=M2 l=0.3u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {input pair 16/0.5 um: with the latch, offset sigma 2.0 to 2.6 mV at 0.6 to 0.8 V common mode} 660 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 700 0 0 {name=M2 l=0.5u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+as=5.44p ad=5.44p ps=32.68u pd=32.68u}
 C {lab_pin.sym} 920 670 0 0 {name=l25 lab=q}
 C {lab_pin.sym} 880 700 0 0 {name=l26 lab=inn}
 C {lab_pin.sym} 920 730 0 0 {name=l27 lab=tail}
 C {lab_pin.sym} 920 700 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 500 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 500 0 0 {name=M3 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=2.72p ad=2.72p ps=16.68u pd=16.68u}
 C {lab_pin.sym} 620 470 0 0 {name=l29 lab=out1}
 C {lab_pin.sym} 580 500 0 0 {name=l30 lab=out2}
 C {lab_pin.sym} 620 530 0 0 {name=l31 lab=p}
 C {lab_pin.sym} 620 500 0 0 {name=l32 lab=vss}
-T {NMOS latch} 660 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 500 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {NMOS latch 8/0.5 um, long for matching} 660 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 500 0 0 {name=M4 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=2.72p ad=2.72p ps=16.68u pd=16.68u}
 C {lab_pin.sym} 920 470 0 0 {name=l33 lab=out2}
 C {lab_pin.sym} 880 500 0 0 {name=l34 lab=out1}
 C {lab_pin.sym} 920 530 0 0 {name=l35 lab=q}
 C {lab_pin.sym} 920 500 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=M5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=M5 l=0.4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 620 270 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 580 300 0 0 {name=l38 lab=out2}
 C {lab_pin.sym} 620 330 0 0 {name=l39 lab=out1}
 C {lab_pin.sym} 620 300 0 0 {name=l40 lab=vdd}
-T {PMOS latch} 660 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {PMOS latch 4/0.4 um} 660 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=M6 l=0.4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 920 270 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 880 300 0 0 {name=l42 lab=out1}
 C {lab_pin.sym} 920 330 0 0 {name=l43 lab=out2}
@@ -239,27 +239,3 @@ C {lab_pin.sym} 3320 170 0 0 {name=l105 lab=decision_b}
 C {lab_pin.sym} 3280 200 0 0 {name=l106 lab=latchq}
 C {lab_pin.sym} 3320 230 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 3320 200 0 0 {name=l108 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 900 0 0 {name=Cw1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1400 870 0 0 {name=l109 lab=clki}
-C {lab_pin.sym} 1400 930 0 0 {name=l110 lab=vss}
-T {clock line to tail and precharge} 1420 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1700 600 0 0 {name=Cw2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1700 570 0 0 {name=l111 lab=out1}
-C {lab_pin.sym} 1700 630 0 0 {name=l112 lab=vss}
-T {latch outputs} 1720 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1900 600 0 0 {name=Cw3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1900 570 0 0 {name=l113 lab=out2}
-C {lab_pin.sym} 1900 630 0 0 {name=l114 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 600 0 0 {name=Cw4 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2100 570 0 0 {name=l115 lab=p}
-C {lab_pin.sym} 2100 630 0 0 {name=l116 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2300 600 0 0 {name=Cw5 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2300 570 0 0 {name=l117 lab=q}
-C {lab_pin.sym} 2300 630 0 0 {name=l118 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3600 200 0 0 {name=Cw6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 3600 170 0 0 {name=l119 lab=decision}
-C {lab_pin.sym} 3600 230 0 0 {name=l120 lab=vss}
-T {output wires} 3620 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3800 200 0 0 {name=Cw7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 3800 170 0 0 {name=l121 lab=decision_b}
-C {lab_pin.sym} 3800 230 0 0 {name=l122 lab=vss}

@@ -45,15 +45,8 @@ C {lab_pin.sym} 150 -30 0 0 {name=l17 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 110 0 0 0 {name=l18 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 150 30 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 150 0 0 0 {name=l20 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 560 -420 0 0 {name=Cw1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 560 -450 0 0 {name=l21 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 560 -390 0 0 {name=l22 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 660 -420 0 0 {name=Cw2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 660 -450 0 0 {name=l23 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 660 -390 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {w/l 2/22.9: 3 kohm, wide for load matching} 60 -480 0 0 0.2 0.2 {}
 T {W/L 28/0.5, 4 fingers: gm 1.3 mS at 120 uA,} -20 -160 0 0 0.2 0.2 {}
 T {V_GS 0.46 V at ss_cold} -20 -140 0 0 0.2 0.2 {}
 T {W/L 8/1: one tail finger, for an exact 1:10 ratio} -220 60 0 0 0.2 0.2 {}
 T {W/L 80/1, 10 fingers: saturated at V_DS 0.24 V (ss_cold)} 130 100 0 0 0.2 0.2 {}
-T {20 fF each: output route to the fine array} 560 -360 0 0 0.2 0.2 {}

@@ -57,10 +57,37 @@ against the unit at the capacitor corners (``fine_dac_steps`` at ss_cold and ff_
 Sampler attenuation
 -------------------
 
-``sampler_track`` gives k = 0.90 at tt, not the 0.98 expected from the amplifier's gate load alone. The
-junction capacitance of the large top-plate switches (sized for at most 150 ohm at ss_cold) takes the rest.
-k scales the whole residue, the DAC level and the input alike, so it lowers the effective gain without moving
-the coarse thresholds, and calibration absorbs it.
+``sampler_track`` gave k = 0.90 at tt with the first sampler, not the 0.98 expected from the amplifier's gate
+load alone, because the junction capacitance of the large top-plate switches took the rest. Once those
+switches were replaced (next note), k rose to 0.96, and a full-scale first trial put a top plate at 1.13 V at
+ss_cold. Two 96 fF MIM capacitors from the top plates to vss (CTOPP, CTOPN) now set k at 0.905 to 0.909
+over the corners, so the plan's swing of k·0.4 V a side at full scale holds. k scales the residue, the DAC
+level and the input alike, so calibration absorbs it.
+
+Top plates at the rail at low supply
+------------------------------------
+
+The first sampler held its top plates with three 104 um PMOS switches (two to vcmt, one across), sized for the
+150 ohm hold path. At release their channel charge lifted the common mode by 42 to 118 mV, so the first trial
+of a +0.73 V input drove topn to 1.147 V at ff, 1.08 V, 85 C, above its supply. There ``sampler_track`` read
++6.7 LSB and ``selfcal`` missed by 3 LSB. A smaller common-mode step alone would not have been enough: with
+vcmt at 0.7 V and k = 0.9 a full-scale plate sits at 1.06 V, and a 104 um PMOS gated at 1.08 V leaks about
+1.2 nA/um there at ff, 85 C, about 3 LSB a clock across the plates. A longer PMOS gains only a factor of
+about 4 in leakage for the same resistance.
+
+The short across the plates is now an NMOS (16/0.13 um) whose gate is bootstrapped in track to about vcmt +
+0.9·vdd by a 0.5 pF capacitor, so it is 80 ohm at ss_cold and its gate sits at 0 V in hold, where it stays
+off however close a plate comes to vdd. The two switches to vcmt are 2/0.5 um PMOS that only set the common
+mode. The common-mode step at release is now -6 to -10 mV, the least headroom below vdd over the frame is
+23.9 mV at ss_cold and 29.9 mV at ff, 1.08 V, 85 C, and the sampling error is 0.051 LSB or less at every
+corner (``sampler_track``). ``selfcal`` at ff, 1.08 V, 85 C converts within 1 LSB.
+
+Several slips were met on the way. The gate was first pulled down while the bootstrap capacitor was still
+connected, which forward-biased the recharge PMOS's junction by 0.6 V, so the pull-down now waits one stage.
+The capacitor's bottom plate was released too early at the start of track and dipped to -0.36 V, so it is now
+held at vss by a slow inverter (L = 1 um) until the gate has taken the charge. A 2 um gate pull-down split
+the short's channel charge unevenly and gave 0.07 LSB that follows the input, and a 0.5 um stack brought it
+to 0.04 LSB.
 
 Tail current of the residue amplifier
 -------------------------------------
@@ -87,3 +114,23 @@ at u = -60 mV, the edge of the range, against the plan's 0.2 mV. The load resist
 and cold, so the time constant is longest there, and the error is largest where the pair is most compressed.
 The row's limit of 2 mV is far away, but the plan's settling budget is missed at that corner, and the item is
 listed until the amplifier or its load is changed.
+
+Systematic offset of the drawn comparator
+-----------------------------------------
+
+The first cut of the drawn core had about 2 mV of comparator offset after extraction, and
+``comparator_decide`` could not decide 1 mV. Magic extracts coupling up to 8 um apart, and the clock and
+supply risers ran beside one half of the latch only, while the internal tracks of the two halves sat at
+different heights. Every latch track is now mirrored about the axis, the clock and supply risers come in
+mirrored pairs, and the amplifier's risers are at least 8 um from the latch. The extracted offset is back
+within 0.25 mV, as on the schematic.
+
+Drawing the core
+----------------
+
+The first layouts failed DRC and LVS in ways worth knowing. The amplifier and comparator tracks were shorted
+at shared supply risers, so the comparator now has its own risers, joined by Metal5 straps. On 0.5 um devices
+the generator's Via1 on the gate contact came too close to the strip's Metal2 (M2.b), so our own Via1 sits
+0.45 um off the contact. Multi-finger 0.13 um devices need the generator's joined gate contacts (M1.b). Magic
+writes rppd without its EXTBlock layer, so a short script adds it over every resistor body. The logic PMOS
+were more than 20 um from the only n-well tie (LU.a), so a second n-tap strip was added.

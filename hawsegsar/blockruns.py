@@ -135,6 +135,11 @@ def bias():
     return ["vbias_supply bias_supply 0 {vdd}", "ibias bias_supply ibias 25u", "rbias bias_supply ibias 2meg"]
 
 
+def idle_comparator(amplifier_nodes):
+    """The core with its comparator held in reset (clock low) and its inputs at a fine-phase common mode."""
+    return ["vidle idle 0 {0.7 + 0}", f"xcore {amplifier_nodes} idle idle 0 idle_decision idle_decision_b vdd 0 core"]
+
+
 def pwl(points):
     """A pwl() argument from (time, value) pairs; a value may be a brace expression."""
     return "pwl(" + " ".join(f"{time:.6g} {value}" for time, value in points) + ")"
@@ -173,7 +178,7 @@ def amp_curve(setting):
         "eneg inn_source cm diff 0 -0.5",
         "rinp inp_source inp 100",
         "rinn inn_source inn 100",
-        "xamp inp inn outp outn ibias vdd 0 residue_amp",
+        *idle_comparator("inp inn outp outn ibias"),
         "cloadp outp 0 0.8p",
         "cloadn outn 0 0.8p",
         ".control",
@@ -233,7 +238,7 @@ def sampler_levels(setting):
         lines += logic_line(f"coarse{bit}", [1 if code & weight else 0 for code in codes])
     lines += [
         "xsampler vinp vinn vrefp vrefn vcmt track hold_top coarse3 coarse2 coarse1 coarse0 centre topp topn vdd 0 sampler",
-        "xamp topp topn outp outn ibias vdd 0 residue_amp",
+        *idle_comparator("topp topn outp outn ibias"),
         "xwire_topp topp 0 cparasitic c=10f",
         "xwire_topn topn 0 cparasitic c=10f",
         "cloadp outp 0 0.8p",
@@ -265,6 +270,9 @@ def levels_from_tops(tops):
 
 
 # fine_dac: alpha, F0 and the bit steps
+
+# comparator inputs as load, the 16/0.5 um pair averaged over a clock
+COMPARATOR_LOAD = ("ccomparator_p topp 0 75f", "ccomparator_n topn 0 75f")
 
 BASELINE = {"seg2": 1, "bit2": 1, "offset8": 1, "slope6": 1}
 SETTLE = 15.5e-9
@@ -308,8 +316,7 @@ def fine_steps(setting, output_common_mode, step=0.1):
         "xwire_ampn inn 0 cparasitic c=15f",
         "xwire_finep topp 0 cparasitic c=10f",
         "xwire_finen topn 0 cparasitic c=10f",
-        "ccomparator_p topp 0 15f",
-        "ccomparator_n topn 0 15f",
+        *COMPARATOR_LOAD,
         ".control",
         "save v(topp) v(topn) v(inp) v(inn)",
         f"tran 50p {clocks * PERIOD:.6g} 0 200p",
@@ -382,7 +389,8 @@ def comparator_threshold(setting, name, common_mode, centre, span, resolution):
         "rinn inn_source inn 2k",
         "ctopp inp 0 650f",
         "ctopn inn 0 650f",
-        "xcomparator inp inn clk decision decision_b vdd 0 comparator",
+        *bias(), "vamp_in amp_in 0 {0.7 + 0}",
+        "xcore amp_in amp_in amp_outp amp_outn ibias inp inn clk decision decision_b vdd 0 core",
         "xwire_decision decision 0 cparasitic c=20f",
         ".control",
         "save v(decision)",
@@ -440,14 +448,13 @@ def amp_at_fine_sample(setting, points, coarse_step):
     for bit in FINE_BITS:
         lines += fixed_line(bit, CLOCK7_CODE.get(bit, 0))
     lines += [
-        "xamp inp inn outp outn ibias vdd 0 residue_amp",
+        *idle_comparator("inp inn outp outn ibias"),
         "xfine outp outn vrefp vrefn vcmt follow reset_top " + " ".join(FINE_BITS) + " topp topn vdd 0 fine_dac",
         "xwire_ampp outp 0 cparasitic c=15f",
         "xwire_ampn outn 0 cparasitic c=15f",
         "xwire_finep topp 0 cparasitic c=10f",
         "xwire_finen topn 0 cparasitic c=10f",
-        "ccomparator_p topp 0 15f",
-        "ccomparator_n topn 0 15f",
+        *COMPARATOR_LOAD,
         ".control",
         "save v(outp) v(outn)",
         f"tran 50p {clocks * PERIOD:.6g} 0 200p",

@@ -1,4 +1,4 @@
-* residue_amp transfer curve and overload recovery
+* residue amplifier transfer curve and overload recovery
 
 * supply and bias
 vsup vdd_source 0 {vdd}
@@ -17,14 +17,16 @@ eneg inn_source cm diff 0 -0.5
 rinp inp_source inp 100
 rinn inn_source inn 100
 
-xdut inp inn outp outn ibias vdd vss residue_amp
+* comparator half of the core idle, clock low and inputs at a fine-phase common mode
+vidle idle 0 {0.7 + 0}
+xdut inp inn outp outn ibias idle idle vss decision decision_b vdd vss core
 
 * fine array load
 cloadp outp vss 0.8p
 cloadn outn vss 0.8p
 
 .control
-save v(outp) v(outn) v(inp) v(xdut.tail) i(vsup)
+save v(outp) v(outn) v(inp) v(xdut.xamp.tail) i(vsup)
 
 * static curve
 dc vdiff -0.1 0.1 0.5m
@@ -41,9 +43,9 @@ echo "slope_min = $&slope_min"
 
 * headroom at zero input
 let outcm = (v(outp) + v(outn)) / 2
-let pair_vgs = v(inp) - v(xdut.tail)
+let pair_vgs = v(inp) - v(xdut.xamp.tail)
 meas dc outcm_v find outcm at=0
-meas dc tail_vds_v find v(xdut.tail) at=0
+meas dc tail_vds_v find v(xdut.xamp.tail) at=0
 meas dc pair_vgs_v find pair_vgs at=0
 
 * lowest output at the edge of the fine range

@@ -1,4 +1,4 @@
-* residue_amp small-step time constant and settling at 32 and 48 MHz
+* residue amplifier small-step time constant and settling at 32 and 48 MHz
 
 * supply and bias
 vsup vdd_source 0 {vdd}
@@ -17,7 +17,9 @@ eneg inn_source cm diff 0 -0.5
 rinp inp_source inp 100
 rinn inn_source inn 100
 
-xdut inp inn outp outn ibias vdd vss residue_amp
+* comparator half of the core idle, clock low and inputs at a fine-phase common mode
+vidle idle 0 {0.7 + 0}
+xdut inp inn outp outn ibias idle idle vss decision decision_b vdd vss core
 
 * fine array load
 cloadp outp vss 0.8p

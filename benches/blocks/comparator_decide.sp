@@ -23,8 +23,12 @@ cln inln 0 650f
 chp inhp 0 650f
 chn inhn 0 650f
 
-xlow inlp inln clk declow declowb vdd 0 comparator
-xhigh inhp inhn clk dechigh dechighb vdd 0 comparator
+* amplifier half of each core biased, inputs at vcmt
+vamp_in amp_in 0 {0.7 + 0}
+ibias_low vdd ibias_low 25u
+ibias_high vdd ibias_high 25u
+xlow amp_in amp_in amp_lowp amp_lown ibias_low inlp inln clk declow declowb vdd 0 core
+xhigh amp_in amp_in amp_highp amp_highn ibias_high inhp inhn clk dechigh dechighb vdd 0 core
 cll declow 0 10f
 cllb declowb 0 10f
 chl dechigh 0 10f

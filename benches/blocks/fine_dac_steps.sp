@@ -60,12 +60,12 @@ xslope2 slope2 control low=0 high={vdd} start={49*period} width={period-edge}
 xslope1 slope1 control low=0 high={vdd} start={51*period} width={period-edge}
 xslope0 slope0 control low=0 high={vdd} start={53*period} width={period-edge}
 
-* device under test, comparator inputs as load
+* device under test, comparator inputs as load (the 16/0.5 um pair averaged over a clock)
 xdut inp inn vrefp vrefn vcmt follow reset_top seg2 seg1 seg0 bit3 bit2 bit1 bit0
 + offset8 offset7 offset6 offset5 offset4 offset3 offset2 offset1 offset0
 + slope6 slope5 slope4 slope3 slope2 slope1 slope0 topp topn vdd vss fine_dac
-ccomparator_p topp 0 15f
-ccomparator_n topn 0 15f
+ccomparator_p topp 0 75f
+ccomparator_n topn 0 75f
 
 .control
 save v(topp) v(topn) v(inp) v(inn) v(inp_source)

@@ -10,10 +10,11 @@ rrefn vrefn_source vrefn 20
 vcmt vcmt_source 0 {0.7 + 0}
 rcmt vcmt_source vcmt 20
 
-* controls, held in track
+* controls, held in track. The top-plate run starts with hold_top low, so its bootstrap is charged.
+.param hold_at_start = 1
 vtrack track_source 0 {vdd}
 rtrack track_source track 100
-vhold hold_source 0 {vdd}
+vhold hold_source 0 pwl(0 {vdd * hold_at_start} 5n {vdd * hold_at_start} 5.1n {vdd})
 rhold hold_source hold_top 100
 vcode code_source 0 0
 rcode3 code_source coarse3 100
@@ -29,8 +30,13 @@ vinn vinn_source 0 {0.6 + 0}
 rinn vinn_source vinn 50
 
 xdut vinp vinn vrefp vrefn vcmt track hold_top coarse3 coarse2 coarse1 coarse0 centre topp topn vdd vss sampler
-cloadp topp 0 30f
-cloadn topn 0 30f
+* the core as load: amplifier biased, comparator idle with its clock low
+ibias vdd ibias 25u
+rbias vdd ibias 2meg
+vidle idle 0 {0.7 + 0}
+xload topp topn amp_outp amp_outn ibias idle idle vss idle_decision idle_decision_b vdd vss core
+cloadp amp_outp vss 0.8p
+cloadn amp_outn vss 0.8p
 
 * Hold every p-side bottom plate 1 mV below the input pin and sum the currents. The caps block DC,
 * so this current flows through the TGs alone.
@@ -42,10 +48,9 @@ vprobe0 plate_level xdut.bottom_p0 0
 vprobec plate_level xdut.bottom_p_centre 0
 vprobet plate_level xdut.bottom_p_term 0
 
-* Both top plates sit 1 mV below vcmt, so the short TG carries nothing and each reset switch is seen alone
-vtopdrop vcmt top_level 1m
-vtopp top_level topp 0
-vtopn top_level topn 0
+* The top plates sit 0.5 mV either side of vcmt, so every top-plate switch carries its share of the difference
+vtopp topp vcmt 0.5m
+vtopn vcmt topn 0.5m
 
 .control
 dc vinp 0.2 1.0 0.01
@@ -57,7 +62,13 @@ let ron_600mv_ohm = ron[40]
 let ron_700mv_ohm = ron[50]
 let ron_800mv_ohm = ron[60]
 let ron_1000mv_ohm = ron[80]
-let ron_top_ohm = vecmax(-1m / i(vtopp))
-print ron_top_ohm ron_max_ohm ron_200mv_ohm ron_400mv_ohm ron_600mv_ohm ron_700mv_ohm ron_800mv_ohm ron_1000mv_ohm
+print ron_max_ohm ron_200mv_ohm ron_400mv_ohm ron_600mv_ohm ron_700mv_ohm ron_800mv_ohm ron_1000mv_ohm
+
+* differential resistance between the top plates, worst over a 3-clock track
+alterparam hold_at_start = 0
+reset
+tran 0.1n 100n
+let ron_top = 1m / abs(i(vtopp))
+meas tran ron_top_ohm max ron_top from=10n to=99n
 .endc
 .end
