@@ -59,10 +59,19 @@ Sampler attenuation
 
 ``sampler_track`` gave k = 0.90 at tt with the first sampler, not the 0.98 expected from the amplifier's gate
 load alone, because the junction capacitance of the large top-plate switches took the rest. Once those
-switches were replaced (next note), k rose to 0.96, and a full-scale first trial put a top plate at 1.13 V at
-ss_cold. Two 96 fF MIM capacitors from the top plates to vss (CTOPP, CTOPN) now set k at 0.905 to 0.909
-over the corners, so the plan's swing of k·0.4 V a side at full scale holds. k scales the residue, the DAC
-level and the input alike, so calibration absorbs it.
+switches were replaced (next note), k rose to 0.96 with the bench's 30 fF estimate of the amplifier's gates,
+and a full-scale first trial put a top plate at 1.13 V at ss_cold. Two 96 fF MIM capacitors from the top
+plates to vss (CTOPP, CTOPN) were added. The bench now loads the sampler with the extracted core, whose input
+pair and its Miller capacitance add well over 100 fF a side, and k is 0.83 to 0.85 over the corners and
+crossings. The
+capacitors are kept because they buy the headroom below vdd (35.7 mV at ss_cold against 20 mV). k scales the
+residue, the DAC level and the input alike, so calibration absorbs it.
+
+With the core as load the bench first read 4.6 LSB of sampling error. The amplifier's gate capacitance is
+nonlinear, and the bench took k from a 400 mV step, so the curvature looked like an error that follows the
+input. A straight-line fit through the levels within one coarse step of the input left 0.06 LSB. The bench
+now takes k from the last two clocks of its first run (80 and 30 mV of residue) and judges the levels within
+one coarse step of the input, where a decision can be close.
 
 Top plates at the rail at low supply
 ------------------------------------
@@ -134,3 +143,15 @@ the generator's Via1 on the gate contact came too close to the strip's Metal2 (M
 0.45 um off the contact. Multi-finger 0.13 um devices need the generator's joined gate contacts (M1.b). Magic
 writes rppd without its EXTBlock layer, so a short script adds it over every resistor body. The logic PMOS
 were more than 20 um from the only n-well tie (LU.a), so a second n-tap strip was added.
+
+Comparator offset with mismatch
+-------------------------------
+
+The first comparator (input pair 8/0.3 µm, latch at minimum size) gave an offset sigma of 4.6 to 4.8 mV at a
+0.6 V common mode and 6.9 to 9.3 mV at 0.8 V over the corners, against 3 mV. The pair alone accounts for
+3.6 mV (the kit's 3.9 mV·µm over 2.4 µm²). The rest came from the latch, because the 8 µm tail fired the
+latch before the pair had integrated any gain. Larger devices alone did not fix it. The pair is now 16/0.5
+µm, the latch 8/0.5 µm and 4/0.4 µm, and the tail 1/0.5 µm, which slows the integration so the pair's gain
+comes before the latch. ``core_offsets`` gives 2.38 to 2.55 mV on the extracted core, and the decision time
+for 1 mV is 3.45 ns at ss_cold. The comparator's input capacitance rose from about 30 to about 90 fF a side
+during a decision, so the fine array's benches now load it with 75 fF.

@@ -3,10 +3,11 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and were given only the
 requirements and the plan. They worked concrete cases through it by hand and reported faults that they could
-show. A second reading of the plan added three cases (R1 to R3). The table keeps each failing case, its
-severity, the fix, and the test or run that covers it. "Pending" means the covering run comes with a part that
-is not built yet (the corners, mismatch, the real-number model or the drawn core) and is listed in
-``signoff/pending``.
+show. A second reading of the plan added three cases (R1 to R3), and a reading of the first circuit, run at the
+crossings of the specification's ranges, added two more (DR11 and DR12). The table keeps each failing case,
+its severity, the fix, and the test or run that covers it. "Pending" means the covering run comes with a part
+that is not built yet (the real-number model, or the drawing of the sampler and the fine array) and is listed
+in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -25,9 +26,9 @@ is not built yet (the corners, mismatch, the real-number model or the drawn core
      - At the fine sample the dummy capacitors (about 3/8 of C_F, both sides alike) go to vdd, which tracks
        vdd - I·R_L, so the common mode stays between 0.6 and 0.8 V.
      - ``selfcal`` prints the fine top plates' common mode at every fine-phase decision (``fine_cm_min_v``,
-       ``fine_cm_max_v``): 0.750 V at tt, 0.812 V at ss_cold and 0.679 V at ff_hot on the schematic. The
-       12 mV over the budget at ss_cold is listed as open. ``comparator_decide`` decides 1 mV at 0.6 and 0.8 V
-       at every corner (row ``comparator_decision``).
+       ``fine_cm_max_v``): 0.789 V at tt, 0.837 V at ss_cold and 0.735 V at ff_hot with the extracted core,
+       and 0.859 V at ff, 1.08 V, 85 °C. The excess over 0.8 V is listed as open. ``comparator_decide``
+       decides 1 mV at 0.6 and 0.86 V at every corner (row ``comparator_decision``).
    * - DR2
      - The coarse top plates sit at vcmt + k·(DAC - vin), so the amplifier sees -r, and the fine phase reads
        α·(F - A(u)). With one decision sense everywhere, codes mirror within each coarse step and the trims go
@@ -53,23 +54,29 @@ is not built yet (the corners, mismatch, the real-number model or the drawn core
      - The offset trim is 9 bits signed, ±32 LSB in 1/8 LSB steps, in an 18-clock frame. A search that ends at
        a rail raises a sticky flag.
      - The sequencer bench drives an offset search past its range in both directions and checks the rail and
-       the flag. ``model_linearity`` with forced ±3σ offsets comes with the model (pending).
+       the flag. Row ``offset_trim_need`` (``core_offsets``, 30 samples at every corner) holds the amplifier
+       offset times gain, the comparator offset and the segment-0 start inside 24 of the 32 LSB. The
+       amplifier's own 4 LSB share is missed at ss_cold and listed. ``model_linearity`` with forced ±3σ
+       offsets comes with the model (pending).
    * - DR5
      - With C_F/256 a fine LSB and 1/8 LSB trim steps, the trim unit would be 0.29 fF, below the kit's smallest
        MIM capacitor. Sizing it up makes C_F 4 pF and the transfer too slow.
      - serious
      - C_F is about 0.6 pF a side. Whole-LSB trim bits sit in the main array, and the 1/2, 1/4 and 1/8 LSB bits
        behind a divide-by-8 bridge. No drawn capacitor is below 1.3 µm².
-     - ``tests/test_fine_dac_caps.py`` reads every cap_cmim of the fine array; ``amp_step`` and the block run of
-       residue_amp loaded by fine_dac (README) give the settling at tt. DRC comes with the drawing (pending).
+     - ``tests/test_fine_dac_caps.py`` reads every cap_cmim of the fine array. Row ``amp_time_constant``
+       (``amp_step``, τ at most 2.4 ns at every corner) and ``amp_agreement`` on the extracted core give the
+       settling. The fine array is not drawn yet, so its DRC is still open.
    * - DR6
      - An uncalibrated comparator offset of σ = 5 mV uses 3.9 LSB of the ±4 LSB overrange at G = 3.1, and the
        coarse steps get missing codes.
      - minor
-     - Comparator offset σ ≤ 3 mV at its input (input pair 8/0.3 µm). If it misses, one more calibration
-       frame can null it for the coarse decisions.
-     - Mismatch runs of the comparator and ``model_linearity`` at ff_hot with a forced 3σ offset come with
-       mismatch and the model (pending).
+     - Comparator offset σ ≤ 3 mV at its input. The first comparator (pair 8/0.3 µm, minimum latch) gave
+       4.6 to 9.3 mV, mostly from the latch, so the pair is now 16/0.5 µm, the latch 8/0.5 and 4/0.4 µm, and
+       a 1/0.5 µm tail lets the pair integrate longer.
+     - Rows ``comparator_offset_low_cm`` and ``comparator_offset_high_cm`` (``core_offsets``, 30 fixed-seed
+       samples at every corner on the extracted core). ``model_linearity`` with a forced 3σ offset comes
+       with the model (pending).
    * - DR7
      - A minimum-length transmission gate at ss_cold is open around 0.6 V, and its track distortion misses
        the SFDR stretch row.
@@ -102,10 +109,11 @@ is not built yet (the corners, mismatch, the real-number model or the drawn core
        u0 of several LSB across the amplifier input when the top plates open. The fine array then stores
        A(u0), not A(0), which shifts the coarse thresholds.
      - serious
-     - The hold_top switches are at most 150 Ω a side at ss_cold (131 Ω by ``sampler_ron``), and a
-       transmission gate shorts topp to topn while hold_top is asserted.
-     - Row ``top_switch_ohm`` (``sampler_ron``), 131 Ω at ss_cold on the schematic. The u0 term of the model
-       and near-Nyquist conversions on transistors come with the model (pending).
+     - A switch shorts topp to topn while hold_top is asserted, and the whole hold path between the two top
+       plates is at most 150 Ω. Since DR11 the short is a bootstrapped NMOS.
+     - Row ``top_switch_ohm`` (``sampler_ron``, differential, every switch in parallel), 80 Ω at ss_cold on
+       the schematic. The u0 term of the model and near-Nyquist conversions on transistors come with the
+       model (pending).
    * - R2
      - The fine phase has the opposite decision sense to the coarse phase: with one sense, conversions and both
        calibration searches run to a rail.
@@ -124,4 +132,29 @@ is not built yet (the corners, mismatch, the real-number model or the drawn core
        switches open 0.34 ns after the reset switches at ff_hot, and the reference rails close 0.07 ns after
        that).
 
-No requirement or limit was eased by any fix.
+   * - DR11
+     - The three 104 µm top-plate PMOS switches lift the top plates' common mode by 42 to 118 mV at release.
+       The first trial of a +0.73 V input then drives topn to 1.147 V at ff, 1.08 V, 85 °C, above its supply,
+       ``sampler_track`` reads +6.7 LSB and ``selfcal`` misses by 3 LSB. Even with no common-mode step a
+       full-scale plate sits 20 mV below a 1.08 V supply, where a 104 µm PMOS gated at vdd leaks about 3 LSB a
+       clock.
+     - serious
+     - The short between the plates is a 16/0.13 µm NMOS whose gate is bootstrapped to about vcmt + 0.9·vdd
+       in track and is at 0 V in hold, so no top-plate switch turns on near vdd. The switches to vcmt are
+       2/0.5 µm PMOS that only set the common mode. Two 96 fF capacitors keep k near 0.84 with the core as
+       load.
+     - Rows ``top_plate_headroom`` (at least 20 mV below vdd, 35.7 mV at ss_cold) and
+       ``top_plate_headroom_ff_low_supply`` (55.8 mV at ff, 1.08 V), ``top_release_step`` (at most 15 mV,
+       13.3 mV at ss_cold), ``selfcal_ff_low_supply``. The devices' short-term stress at ff_hot is listed
+       until the sampler is drawn.
+   * - DR12
+     - At ff_hot the sampled level carries an error that follows the input, -0.40 LSB for -0.55 V and
+       +0.30 LSB for +0.73 V, which calibration can't remove.
+     - serious
+     - The leaking minimum-length PMOS switches are gone (DR11). The error is measured with the core as load
+       and with k taken near zero residue, where the amplifier's nonlinear gate capacitance does not bend it.
+     - Rows ``sampling_error`` (at most 0.25 LSB at every corner, 0.114 LSB at ss_cold) and
+       ``sampling_error_ff_low_supply`` (0.029 LSB at ff, 1.08 V), from ``sampler_track``.
+
+The sampler figures in DR11 and DR12 are from ``signoff sim`` runs of ``sampler_track`` on the schematic
+sampler with the extracted core as load. No requirement or limit was eased by any fix.

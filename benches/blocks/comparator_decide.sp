@@ -9,7 +9,8 @@ rclk clk_src clk 100
 vdif dif 0 pwl(0 {step} 31.2n {step} 31.3n {-step} 62.45n {-step} 62.55n {step} 93.7n {step} 93.8n {-step} 125n {-step})
 
 * top plates: floating fine array, about 0.65 pF a side
-.param cm_low={0.6 + 0} cm_high={0.8 + 0}
+* the high end is the highest fine-phase common mode seen, 0.86 V in selfcal at ff, 1.08 V, 85 C
+.param cm_low={0.6 + 0} cm_high={0.86 + 0}
 blowp srclp 0 v={cm_low + v(dif)/2}
 blown srcln 0 v={cm_low - v(dif)/2}
 bhighp srchp 0 v={cm_high + v(dif)/2}

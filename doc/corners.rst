@@ -1,0 +1,282 @@
+Corners, crossings and mismatch
+===============================
+
+CI runs every bench at the three corners of the specification (tt; ss, 1.08 V, -40 °C with rppd and MIM at
+their wcs models; ff, 1.32 V, 85 °C with bcs). Those corners put the slow devices with the high-resistance
+passives and the fast devices with the low ones. Here we also run the combinations that the ranges allow but
+the three corners do not cover, and the mismatch runs. Every figure below comes from the schematics of the
+sampler and the fine array and from the extracted core (Magic, capacitance only), with the kit's models in
+ngspice.
+
+Crossings
+---------
+
+The crossings are run by ``make crossings``, outside CI, from the configuration ``benches/crossings.toml``:
+
+.. code-block:: sh
+
+   signoff sim benches/crossings.toml sampler_ron sampler_track amp_curve amp_step fine_dac_steps \
+       fine_dac_order comparator_decide --corner ss_cold,ff_hot_low,ss_cold_bcs,ff_hot_wcs -j 4
+   signoff sim benches/crossings.toml selfcal --corner ff_hot_low,ss_cold_bcs -j 2
+
+.. list-table:: Crossing corners
+   :header-rows: 1
+
+   * - Name
+     - Process
+     - Supply
+     - Temperature
+     - rppd and MIM
+     - Covers
+   * - ss_cold
+     - ss
+     - 1.08 V
+     - -40 °C
+     - wcs
+     - slow and cold (the CI corner of the same name)
+   * - ff_hot_low
+     - ff
+     - 1.08 V
+     - 85 °C
+     - bcs
+     - fast and hot at low supply
+   * - ss_cold_bcs
+     - ss
+     - 1.08 V
+     - -40 °C
+     - bcs
+     - slow transistors with low-value passives
+   * - ff_hot_wcs
+     - ff
+     - 1.32 V
+     - 85 °C
+     - wcs
+     - fast transistors with high-value passives
+
+.. list-table:: Block figures at the crossings
+   :header-rows: 1
+
+   * - Figure (bench)
+     - Budget or row
+     - ss_cold
+     - ff_hot_low
+     - ss_cold_bcs
+     - ff_hot_wcs
+   * - Sampling gate R_on, worst (``sampler_ron``)
+     - ≤ 120 Ω
+     - 104.9 Ω
+     - 33.4 Ω
+     - 104.9 Ω
+     - 23.3 Ω
+   * - Hold path between the top plates (``sampler_ron``)
+     - ≤ 150 Ω
+     - 79.9 Ω
+     - 72.4 Ω
+     - 85.5 Ω
+     - 50.1 Ω
+   * - Sampler k, core as load (``sampler_track``)
+     -
+     - 0.841
+     - 0.831
+     - 0.829
+     - 0.845
+   * - Sampling error, largest (``sampler_track``)
+     - ≤ 0.25 LSB
+     - 0.114 LSB
+     - 0.029 LSB
+     - 0.072 LSB
+     - 0.120 LSB
+   * - Top plates' least headroom below vdd (``sampler_track``)
+     - ≥ 20 mV
+     - 35.7 mV
+     - 55.8 mV
+     - 39.3 mV
+     - 286.7 mV
+   * - Common-mode step at release (``sampler_track``)
+     - ≤ 15 mV
+     - 13.3 mV
+     - **18.9 mV**
+     - 11.5 mV
+     - **15.6 mV**
+   * - Top plates open before the sampling gates (``sampler_track``)
+     - ≥ 0 ns
+     - 1.19 ns
+     - 0.73 ns
+     - 1.20 ns
+     - 0.43 ns
+   * - Amplifier gain at zero input (``amp_curve``)
+     - 3.1 to 5.5
+     - 4.94
+     - 3.35
+     - 4.26
+     - 4.04
+   * - Amplifier tail V_DS (``amp_curve``)
+     - ≥ 0.15 V
+     - 0.239 V
+     - 0.362 V
+     - 0.242 V
+     - 0.369 V
+   * - Amplifier lowest output (``amp_curve``)
+     - ≥ 0.5 V
+     - 0.572 V
+     - 0.631 V
+     - 0.657 V
+     - 0.773 V
+   * - Amplifier output common mode (``amp_curve``)
+     - ≥ 0.66 V
+     - 0.708 V
+     - 0.724 V
+     - 0.774 V
+     - 0.885 V
+   * - Amplifier time constant (``amp_step``)
+     - ≤ 2.4 ns
+     - 2.30 ns
+     - 1.97 ns
+     - 1.99 ns
+     - 2.37 ns
+   * - Fine LSB at the amplifier output (``fine_dac_steps``)
+     - 5.94 to 6.56 mV
+     - 6.219 mV
+     - 6.299 mV
+     - 6.299 mV
+     - 6.219 mV
+   * - Fine array load on the amplifier (``fine_dac_steps``)
+     - ≤ 0.8 pF
+     - 0.793 pF
+     - 0.748 pF
+     - 0.692 pF
+     - **0.883 pF**
+   * - Follow switches open after reset (``fine_dac_order``)
+     - ≥ 0 ns
+     - 0.71 ns
+     - 0.47 ns
+     - 0.69 ns
+     - 0.35 ns
+   * - Reference rails close after follow (``fine_dac_order``)
+     - ≥ 0 ns
+     - 0.16 ns
+     - 0.09 ns
+     - 0.15 ns
+     - 0.07 ns
+   * - Comparator decision for 1 mV (``comparator_decide``)
+     - ≤ 8 ns
+     - 3.45 ns
+     - 2.57 ns
+     - 3.45 ns
+     - 2.15 ns
+
+``selfcal`` at the second and third crossings calibrates all eight offsets and slope 7, and converts the four
+segment-7 inputs:
+
+.. list-table:: Whole converter at the crossings
+   :header-rows: 1
+
+   * - Crossing
+     - Largest error
+     - Trim at a rail
+     - Fine top plates' common mode
+   * - ff_hot_low
+     - 1 LSB
+     - none
+     - **0.858 to 0.859 V**
+   * - ss_cold_bcs
+     - 0 LSB
+     - none
+     - 0.786 to 0.787 V
+
+Three figures miss a budget at a crossing, and each is listed in ``signoff/pending``:
+
+- The common-mode step at release is 18.9 mV at ff_hot_low and 15.6 mV at ff_hot_wcs, against the 15 mV of
+  ``top_release_step`` (13.3 mV at the CI corners). The step is negative, so it only adds headroom below vdd.
+  The ff_hot_low case is kept as the row ``top_release_step_ff_low_supply``.
+- At ff_hot_low the fine top plates sit at 0.858 V in the fine phase, above the plan's 0.6 to 0.8 V. The
+  amplifier's output common mode is low there (0.72 V), and the dummy capacitors that DR1 sends to vdd lift the
+  plates by about 3/8 of the difference. The comparator still decides, and ``selfcal`` converts within 1 LSB.
+- The fine array loads the amplifier with 0.883 pF at ff_hot_wcs, because the MIM capacitors are at their high
+  model. The amplifier's time constant stays at 2.37 ns, inside its 2.4 ns budget, so only the load budget is
+  missed.
+
+The sampler's hold path was rebuilt after the first crossing runs, which showed the top plates above the supply
+at ff_hot_low (design review DR11). The figures above are from the rebuilt sampler.
+
+Mismatch
+--------
+
+Mismatch runs use signoff's fixed seeds, one sample a run, and are rows of ``signoff/hawsegsar.toml``, so CI
+runs them. ``core_offsets`` measures one core (the extracted layout) a run: the amplifier's offset and gain
+from a DC sweep, and the comparator's offset by a 12-step bisection at 0.6 and 0.8 V of common mode. The
+offset trim needed at the segment-0 start is 32·|G/4 - 1| plus the amplifier's output offset plus the
+comparator's offset over α (0.8 taken, against 0.85 to 0.87 measured), in fine LSB with both offsets of the
+worse sign. ``coarse_levels`` converts the sixteen coarse levels of one sampler with the core as load, and
+``fine_steps`` the seven main bits of one fine array. Each figure below names its row.
+
+.. list-table:: Mismatch, from the CI run of ``signoff run signoff/hawsegsar.toml``
+   :header-rows: 1
+
+   * - Figure (row)
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Comparator offset sigma at 0.6 V, 30 samples (``comparator_offset_low_cm``)
+     - ≤ 3 mV
+     - 2.38 mV
+     - 2.38 mV
+     - 2.39 mV
+   * - Comparator offset sigma at 0.8 V, 30 samples (``comparator_offset_high_cm``)
+     - ≤ 3 mV
+     - 2.55 mV
+     - 2.55 mV
+     - 2.52 mV
+   * - Amplifier input offset, mean and sigma, 30 samples
+     -
+     - 0.30, 1.61 mV
+     - 0.30, 1.64 mV
+     - 0.30, 1.59 mV
+   * - Amplifier output offset, mean ± 3 sigma (``amp_output_offset``)
+     - ±4 LSB
+     - -3.39 to 3.00 LSB
+     - **-4.14** to 3.67 LSB
+     - -2.83 to 2.49 LSB
+   * - Offset trim needed, mean and worst of 30 (``offset_trim_need``)
+     - ≤ 24 LSB
+     - 2.3, 4.3 LSB
+     - 9.0, 11.6 LSB
+     - 5.5, 6.7 LSB
+   * - Coarse MSB step error, sigma of 30 (``coarse_msb_step``)
+     - ≤ 0.22 LSB
+     - 0.208 LSB
+     -
+     -
+   * - Largest coarse level error, mean + 3 sigma of 30 (``coarse_level_error``)
+     - ≤ 0.7 LSB
+     - 0.55 LSB
+     -
+     -
+   * - Largest fine step error, worst of 10 (``fine_step_matching``)
+     - ≤ 0.5 LSB
+     - 0.045 LSB
+     -
+     -
+   * - Segment-7 conversions with mismatch, two samples (``selfcal_mismatch``)
+     - ±1.5 LSB
+     -
+     - 1 LSB, 1 LSB
+     -
+
+The MIM rows run at tt alone. Ten samples of each at all three corners gave nearly the same figures (the MSB
+step's sigma was 0.270, 0.272 and 0.269 LSB), because the capacitors' mismatch does not follow the MOS corner.
+Those ten samples gave 0.27 LSB of sigma for the MSB step and the thirty of the row give 0.208 LSB. The plan's
+0.22 LSB is the expected value for the 64 µm² unit, so this row holds with little margin and a sample count
+of ten would have decided it by chance.
+
+The amplifier's output offset misses the plan's 4 LSB share at ss_cold, where the gain is highest (4.95).
+Its input offset sigma is 1.64 mV for the 28/0.5 µm pair with its rppd loads. The trim range as a whole holds
+with 11.6 of the 24 LSB that its row allows. The item stays in ``signoff/pending`` until the pair is resized.
+
+The comparator first missed its 3 mV by far. The 8/0.3 µm pair with a minimum-size latch gave 4.6 to 4.8 mV
+at 0.6 V and 6.9 to 9.3 mV at 0.8 V on the schematic (own ngspice runs of the same deck, seeds 1 to 30). The
+latch, not the pair, set it, because a short tail pulse let the pair integrate with a gain of about one. The
+pair is now 16/0.5 µm, the latch 8/0.5 µm (NMOS) and 4/0.4 µm (PMOS), and the tail 1/0.5 µm, which gives
+1.96 to 2.13 mV on the schematic and the figures above on the extracted core. On the extracted core the
+decision time for 1 mV at ss_cold rose from 2.69 to 3.45 ns, inside its 8 ns.
