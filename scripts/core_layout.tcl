@@ -175,6 +175,15 @@ proc mirror_nets {nets} {
     return [lmap net $nets {expr {[dict exists $twins $net] ? [dict get $twins $net] : $net}}]
 }
 
+# A comparator device on the left of the axis and its mirror image on the right
+proc mirrored_pair {device left right size offset centre left_strips left_gate sd_channel gate_channel} {
+    global comp_axis
+    set right_strips [lreverse [mirror_nets $left_strips]]
+    set right_gate [mirror_nets $left_gate]
+    mos $device $left $size [expr {$comp_axis - $offset}] $centre 0 $left_strips $left_gate $sd_channel $gate_channel
+    mos $device $right $size [expr {$comp_axis + $offset}] $centre 0 $right_strips $right_gate $sd_channel $gate_channel
+}
+
 # Wiring of every channel: Metal2 from each pin to its track, Via2, the Metal3 track out to the net's
 # risers, Via3 and the Metal4 risers. An entry "a|b" is one track split at the axis, a on the left and b on
 # the right, so that a differential pair runs on mirrored wires. A pin takes a split track on its side if
@@ -486,10 +495,7 @@ foreach {left right size place left_strips left_gate} {
     reset_n  set_n    inverter_n  1 {reset comp_vss} out2
 } {
     set x [expr {$inner + $place * $step}]
-    set right_strips [lreverse [mirror_nets $left_strips]]
-    set right_gate [mirror_nets $left_gate]
-    mos sg13_lv_nmos $left [set $size] [expr {$comp_axis - $x}] $centre 0 $left_strips $left_gate nlatch_sd nlatch_gate
-    mos sg13_lv_nmos $right [set $size] [expr {$comp_axis + $x}] $centre 0 $right_strips $right_gate nlatch_sd nlatch_gate
+    mirrored_pair sg13_lv_nmos $left $right [set $size] $x $centre $left_strips $left_gate nlatch_sd nlatch_gate
 }
 channel nlatch_gate {comp_vss out2|out1 comp_vss} $comp_axis
 
@@ -511,11 +517,8 @@ foreach {left right size place left_strips left_gate} {
     reset_p        set_p          inverter_p     3 {reset comp_vdd} out2
 } {
     set x [expr {$inner + $place * $step}]
-    set right_strips [lreverse [mirror_nets $left_strips]]
-    set right_gate [mirror_nets $left_gate]
     set tie_offset [expr {([lindex [set $size] 1] + 0.38) / 2.0}]
-    mos sg13_lv_pmos $left [set $size] [expr {$comp_axis - $x}] $centre 0 $left_strips $left_gate platch_sd platch_gate
-    mos sg13_lv_pmos $right [set $size] [expr {$comp_axis + $x}] $centre 0 $right_strips $right_gate platch_sd platch_gate
+    mirrored_pair sg13_lv_pmos $left $right [set $size] $x $centre $left_strips $left_gate platch_sd platch_gate
     tie platch_sd comp_vdd [expr {$comp_axis - $x + $tie_offset}] $well_tie_y
     tie platch_sd comp_vdd [expr {$comp_axis + $x - $tie_offset}] $well_tie_y
 }
