@@ -66,8 +66,8 @@ Open items are listed in `signoff/pending`, and `signoff run` prints them as ope
 real-number model (INL, DNL, offset, SNDR, SFDR, segment 7 with model codes and the model's agreement with the
 extracted core), the sequencer's OpenROAD flow and its bench around the model, the amplifier's output offset
 with mismatch at ss_cold, and the budgets that the crossings miss. A whole CI run (`.ci/run`, build, tests and
-`signoff run` on both configurations) took 2732 s of wall time on 8 cores, with other runs sharing the machine
-for its first 20 minutes. That is over the 30 minutes that CI aims at, and is listed. Each whole-converter run
+`signoff run` on both configurations) took 2658 s of wall time on 8 cores. That is over the 30 minutes that CI
+aims at, and is listed. Each whole-converter run
 takes 20 to 28 minutes on the extracted core, and CI makes ten of them.
 
 ## Use
