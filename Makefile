@@ -3,7 +3,7 @@ XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := sampler residue_amp fine_dac comparator
 BUILD := build
 
-.PHONY: all cells rtl layout core-picture test signoff clean selfcal crossings
+.PHONY: all cells rtl layout core-picture test signoff clean selfcal crossings near-nyquist model-plots flow long-sweep
 all: cells rtl layout
 
 cells: $(CELLS:%=$(BUILD)/cells/%.spice) $(BUILD)/cells/core.spice
@@ -37,7 +37,8 @@ core-picture: $(BUILD)/layout/core.gds
 
 # one wrapper, built once for each whole-converter bench with its tester's parameters
 COSIM_SOURCES := rtl/sequencer.sv benches/cosim/endpoint_tester.sv benches/cosim/converter_top.sv
-rtl: $(BUILD)/cosim/selfcal_top.vvp $(BUILD)/cosim/segment7_top.vvp $(BUILD)/cosim/power_top.vvp
+rtl: $(BUILD)/cosim/selfcal_top.vvp $(BUILD)/cosim/segment7_top.vvp $(BUILD)/cosim/power_top.vvp \
+     $(BUILD)/cosim/near_nyquist_top.vvp
 
 $(BUILD)/cosim/selfcal_top.vvp: $(COSIM_SOURCES)
 	@mkdir -p $(BUILD)/cosim
@@ -50,6 +51,10 @@ $(BUILD)/cosim/segment7_top.vvp: $(COSIM_SOURCES)
 $(BUILD)/cosim/power_top.vvp: $(COSIM_SOURCES)
 	@mkdir -p $(BUILD)/cosim
 	iverilog -g2012 -Pconverter_top.CALIBRATE=0 -Pconverter_top.CONVERSIONS=8 -o $@ $(COSIM_SOURCES)
+
+$(BUILD)/cosim/near_nyquist_top.vvp: $(COSIM_SOURCES)
+	@mkdir -p $(BUILD)/cosim
+	iverilog -g2012 -Pconverter_top.CALIBRATE=0 -Pconverter_top.CONVERSIONS=17 -Pconverter_top.CODES='"codes.hex"' -o $@ $(COSIM_SOURCES)
 
 # the project's tests, then signoff on every configuration; the pending list is printed first
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -70,6 +75,30 @@ crossings: all
 	    -j 4 --out $(BUILD)/crossings/blocks | tee $(BUILD)/crossings/blocks.log
 	signoff sim benches/crossings.toml selfcal --corner ff_hot_low,ss_cold_bcs \
 	    -j 2 --out $(BUILD)/crossings/selfcal | tee $(BUILD)/crossings/selfcal.log
+
+# Outside CI: a near-Nyquist tone on transistors against the model, and the datasheet's model plots
+near-nyquist: all
+	signoff sim benches/near_nyquist.toml near_nyquist --corner tt --out $(BUILD)/near_nyquist | tee $(BUILD)/near_nyquist.log
+
+model-plots: all
+	python3 scripts/plot_model.py
+
+# The long sweep, outside CI: full calibration, then every segment of coarse codes 2, 8 and 13 (about an hour)
+SWEEP_SOURCES := rtl/sequencer.sv benches/cosim/sweep_tester.sv benches/cosim/sweep_top.sv
+
+$(BUILD)/cosim/sweep_top.vvp: $(SWEEP_SOURCES)
+	@mkdir -p $(BUILD)/cosim
+	iverilog -g2012 -o $@ $(SWEEP_SOURCES)
+
+benches/long_sweep.sp: benches/long_sweep.py
+	python3 benches/long_sweep.py --deck $@
+
+long-sweep: all $(BUILD)/cosim/sweep_top.vvp benches/long_sweep.sp
+	signoff sim benches/long_sweep.toml long_sweep --corner tt --out $(BUILD)/long_sweep
+
+# the sequencer through the stock OpenROAD flow, timed at the slow and fast corners (also a bench of CI)
+flow:
+	python3 benches/flow.py
 
 clean:
 	rm -rf $(BUILD)

@@ -1,11 +1,13 @@
-"""amp_agreement: the core's amplifier at the fine sample, loaded by fine_dac, against its own DC curve."""
+"""amp_agreement: the core's amplifier at the fine sample, loaded by fine_dac, against the model's."""
 
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from hawsegsar.blockruns import BlockRunError, amp_at_fine_sample, amp_curve, setting_from_environment  # noqa: E402
-from hawsegsar.calibration import CalibrationError, interpolate, worst_disagreement  # noqa: E402
+from hawsegsar.blockruns import (PERIOD, BlockRunError, amp_at_fine_sample, amp_curve, amp_settling,  # noqa: E402
+                                 setting_from_environment)
+from hawsegsar.calibration import CalibrationError, worst_disagreement  # noqa: E402
+from hawsegsar.model import amplifier_text, fine_sample_outputs  # noqa: E402
 
 POINTS = [(-60 + 3 * index) * 1e-3 for index in range(41)]
 
@@ -15,19 +17,23 @@ COARSE_STEP = 0.09
 
 def main():
     setting = setting_from_environment(minutes=10)
-    curve = amp_curve(setting)
-    steady = [interpolate(curve.u, curve.a, u) for u in POINTS]
-    moving = amp_at_fine_sample(setting, POINTS, COARSE_STEP)
-    error, worst_u = worst_disagreement(POINTS, moving, steady)
 
-    # The row's figure, max_error_mv, is kept for the model against the extracted core. Until the model
-    # exists, the extracted core's agreement with its own DC curve is printed under a name of its own,
-    # so that the row stays open.
-    print(f"max_error_extracted_mv = {error * 1e3:.4f}")
+    # the model, from its own block runs of the core
+    curve = amp_curve(setting)
+    tau = amp_settling(setting, curve.output_common_mode)
+    befores = [u + (COARSE_STEP if index % 2 == 0 else -COARSE_STEP) for index, u in enumerate(POINTS)]
+    modelled = fine_sample_outputs(setting.folder, amplifier_text(curve, tau), list(zip(POINTS, befores)), PERIOD)
+
+    # the core's transient at the fine sample, after the same clock before
+    moving = amp_at_fine_sample(setting, POINTS, COARSE_STEP)
+    error, worst_u = worst_disagreement(POINTS, moving, modelled)
+
+    print(f"max_error_mv = {error * 1e3:.4f}")
     print(f"worst_u_mv = {worst_u * 1e3:.1f}")
-    for u, transient, dc in zip(POINTS, moving, steady):
-        print(f"u {u * 1e3:+6.1f} mV: transient {transient * 1e3:9.3f} mV, DC {dc * 1e3:9.3f} mV, "
-              f"difference {(transient - dc) * 1e3:+.4f} mV")
+    print(f"tau_ns = {tau * 1e9:.4f}")
+    for u, transient, model in zip(POINTS, moving, modelled):
+        print(f"u {u * 1e3:+6.1f} mV: core {transient * 1e3:9.3f} mV, model {model * 1e3:9.3f} mV, "
+              f"difference {(transient - model) * 1e3:+.4f} mV")
 
 
 if __name__ == "__main__":

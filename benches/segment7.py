@@ -1,5 +1,6 @@
 """segment7: block runs, the model's calibration, and the four segment-7 inputs converted on transistors with it."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -7,7 +8,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from hawsegsar.blockruns import (PERIOD, BlockRunError, characterise, read_figures, run_deck,  # noqa: E402
                                  setting_from_environment)
-from hawsegsar.calibration import CalibrationError, calibrate, codes_hex, convert  # noqa: E402
+from hawsegsar.calibration import CalibrationError  # noqa: E402
+from hawsegsar.model import build, loads_text, parameter_text, run  # noqa: E402
 from hawsegsar.measure import (SEGMENT7_INPUTS, MeasurementError, code_errors, max_abs_error,  # noqa: E402
                                parse_conversions)
 
@@ -20,19 +22,21 @@ TEMPLATE_EDITS = (
     (".include ../spice/hawsegsar.spice", f'.include "{ROOT}/spice/hawsegsar.spice"'),
     ('sim_args=["$ROOT/build/cosim/selfcal_top.vvp"]', 'sim_args=["./segment7_top.vvp"]'),
 )
-ENDING = """.save v(a_done)
+ENDING = """.save v(a_done){saves}
 .tran 1n {stop:.6g}
 .control
 run
 meas tran done_level find v(a_done) at={stop_read:.6g}
+{measures}
 .endc
 """
 
 
-def converter_body(stop):
+def converter_body(stop, image="segment7_top.vvp", edits=(), saves="", measures=""):
     """The selfcal deck without its title, calibration ending and .end, run to stop with the tester's done read."""
     text = TEMPLATE.read_text()
-    for old, new in TEMPLATE_EDITS:
+    own = ((TEMPLATE_EDITS[0]), (TEMPLATE_EDITS[1][0], f'sim_args=["./{image}"]'))
+    for old, new in (*own, *edits):
         if text.count(old) != 1:
             raise BlockRunError(f"{TEMPLATE.name} no longer holds {old!r} exactly once")
         text = text.replace(old, new)
@@ -40,19 +44,23 @@ def converter_body(stop):
     if body.count("\n.save ") != 1 or f"reset_source 0 pwl(0 0 {RESET_RELEASE * 1e9:g}n" not in body:
         raise BlockRunError(f"{TEMPLATE.name} no longer has the ending or the reset that this bench expects")
     body = body[:body.index("\n.save ") + 1]
-    return body + ENDING.format(stop=stop, stop_read=stop - 1e-9)
+    return body + ENDING.format(stop=stop, stop_read=stop - 1e-9, saves=saves, measures=measures)
 
 
 def main():
     setting = setting_from_environment(minutes=25)
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
 
-    # block runs and the model's calibration
-    model, curve, common = characterise(setting)
-    calibration = calibrate(model)
-    predicted = {select: convert(model, calibration, level, COARSE) for select, level in SEGMENT7_INPUTS.items()}
+    # block runs, and the sequencer's calibration on the model, which also converts the four inputs
+    figures = characterise(setting)
+    image = build(setting.folder)
+    levels = list(SEGMENT7_INPUTS.values())
+    model_run = run(image, setting.folder, "model", parameter_text(figures, PERIOD), PERIOD, seed, levels=levels)
+    calibration = model_run.calibration
+    predicted = dict(zip(SEGMENT7_INPUTS, model_run.codes))
 
     # the same codes in the transistor converter
-    hex_text = codes_hex(calibration)
+    hex_text = loads_text(calibration)
     (setting.folder / "codes.hex").write_text(hex_text)
     link = setting.folder / "segment7_top.vvp"
     link.unlink(missing_ok=True)
@@ -69,24 +77,23 @@ def main():
     measured = {one["select"]: one for one in conversions}
 
     # results
-    # The row's figure, max_error_lsb, is kept for codes from the real-number model. Until then the error with
-    # codes from the calibration equations is printed under a name of its own, so that the row stays open.
-    print(f"max_error_equation_codes_lsb = {abs(max_abs_error(errors))}")
+    print(f"max_error_lsb = {abs(max_abs_error(errors))}")
     for select, level in SEGMENT7_INPUTS.items():
-        model_code, found = predicted[select], measured[select]
-        print(f"input {level}: predicted segment {model_code.segment} fine {model_code.fine} code {model_code.code}, "
-              f"measured coarse {found['coarse']} segment {found['segment']} fine {found['fine']} code {found['code']}")
+        found = measured[select]
+        print(f"input {level}: model code {predicted[select]}, "
+              f"transistors coarse {found['coarse']} segment {found['segment']} fine {found['fine']} code {found['code']}")
+    curve = figures.curve
     slope_index = len(curve.u) // 2
     gain0 = (curve.a[slope_index + 1] - curve.a[slope_index - 1]) / (curve.u[slope_index + 1] - curve.u[slope_index - 1])
     print(f"gain0 = {gain0:.5f}")
-    print(f"k = {model.k:.5f}")
-    print(f"alpha = {model.fine.alpha:.5f}")
-    print(f"lsb_mv = {model.fine.steps['bit0'] * 1e3:.5f}")
-    print(f"comparator_offset_mv = {model.comparator_offset * 1e3:.4f}")
-    print(f"fine_f0_mv = {model.fine.f0 * 1e3:.3f}")
-    print(f"fine_cm_min_v = {common[0]:.4f}")
-    print(f"fine_cm_max_v = {common[1]:.4f}")
-    for code, error in sorted(model.dac_errors.items()):
+    print(f"k = {figures.sampler.k:.5f}")
+    print(f"alpha = {figures.fine.alpha:.5f}")
+    print(f"lsb_mv = {figures.fine.steps['bit0'] * 1e3:.5f}")
+    print(f"comparator_offset_mv = {figures.comparator_offset * 1e3:.4f}")
+    print(f"fine_f0_mv = {figures.fine.f0 * 1e3:.3f}")
+    print(f"fine_cm_min_v = {figures.fine_common_mode[0]:.4f}")
+    print(f"fine_cm_max_v = {figures.fine_common_mode[1]:.4f}")
+    for code, error in enumerate(figures.sampler.level_errors):
         print(f"coarse code {code} level error {error * 1e3:.3f} mV")
     print("offset codes by segment: " + " ".join(str(offset) for offset in calibration.offsets))
     print("slope codes by segment: " + " ".join(str(slope) for slope in calibration.slopes))

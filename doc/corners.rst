@@ -280,3 +280,127 @@ latch, not the pair, set it, because a short tail pulse let the pair integrate w
 pair is now 16/0.5 µm, the latch 8/0.5 µm (NMOS) and 4/0.4 µm (PMOS), and the tail 1/0.5 µm, which gives
 1.96 to 2.13 mV on the schematic and the figures above on the extracted core. On the extracted core the
 decision time for 1 mV at ss_cold rose from 2.69 to 3.45 ns, inside its 8 ns.
+
+Long sweep on transistors
+-------------------------
+
+``selfcal`` calibrates slope 7 alone and converts inputs in segment 7 only. The long sweep calibrates every
+offset and every slope and then converts one input in every segment of coarse codes 2, 8 and 13, so every
+segment's trim is used near both ends of the input range and at mid-scale. It runs outside CI by ``make
+long-sweep`` from its own configuration, ``benches/long_sweep.toml``, which holds the tt corner and the same
+cells as ``signoff/hawsegsar.toml`` (sampler and fine array from their schematics, the core extracted by Magic
+for capacitance). The target builds the sequencer for d_cosim and the deck, and then runs:
+
+.. code-block:: sh
+
+   signoff sim benches/long_sweep.toml long_sweep --corner tt --out build/long_sweep
+
+The deck ``benches/long_sweep.sp`` is written by ``benches/long_sweep.py``, which also reads the run
+afterwards. The sequencer runs in d_cosim with ``benches/cosim/sweep_tester.sv``, which writes the slope mask
+8'hff and then answers the endpoint requests as the ``selfcal`` tester does. Its select has six bits. Values 0
+to 8 choose the endpoints D = 512 + 8k, and 9 to 32 choose the 24 inputs of the sweep. The input in segment s
+of coarse code c is D = 64c + 9s + 0.5, which walks from 0.5 LSB above the start of segment 0 to 0.5 LSB below
+the end of segment 7, and every input sits half an LSB from a code edge. A conversion is judged against the
+ideal code floor(D) with the ±1.5 LSB of the ``selfcal`` rows.
+
+The input moves on while the next frame tracks, as in ``selfcal``. Between the coarse groups it jumps by 321
+LSB (191.5 to 512.5 and 575.5 to 832.5) and has the three tracking clocks (94 ns) to settle.
+
+The run below is the signoff sim of ``long_sweep`` at tt on the schematics with the extracted core, made on
+2026-12-21. The calibration ended with no trim at a rail (rail flag 0) and gave these codes:
+
+.. list-table:: Calibration codes, long_sweep at tt
+   :header-rows: 1
+
+   * - Segment
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - Offset code
+     - 30
+     - 21
+     - 12
+     - 3
+     - -6
+     - -14
+     - -23
+     - -32
+   * - Slope code
+     - -10
+     - -10
+     - -10
+     - -9
+     - -9
+     - -9
+     - -10
+     - -10
+
+All 24 inputs converted to their ideal code, and no conversion missed. Every one resolved at its nominal
+coarse code and segment with fine code d = s + 4, so none of them needed the fine array's redundancy.
+
+.. list-table:: Conversions after the full calibration, long_sweep at tt (input D and output code)
+   :header-rows: 1
+
+   * - Segment
+     - Fine code
+     - Coarse 2
+     - Coarse 8
+     - Coarse 13
+     - Error
+   * - 0
+     - 4
+     - 128.5, 128
+     - 512.5, 512
+     - 832.5, 832
+     - 0 LSB
+   * - 1
+     - 5
+     - 137.5, 137
+     - 521.5, 521
+     - 841.5, 841
+     - 0 LSB
+   * - 2
+     - 6
+     - 146.5, 146
+     - 530.5, 530
+     - 850.5, 850
+     - 0 LSB
+   * - 3
+     - 7
+     - 155.5, 155
+     - 539.5, 539
+     - 859.5, 859
+     - 0 LSB
+   * - 4
+     - 8
+     - 164.5, 164
+     - 548.5, 548
+     - 868.5, 868
+     - 0 LSB
+   * - 5
+     - 9
+     - 173.5, 173
+     - 557.5, 557
+     - 877.5, 877
+     - 0 LSB
+   * - 6
+     - 10
+     - 182.5, 182
+     - 566.5, 566
+     - 886.5, 886
+     - 0 LSB
+   * - 7
+     - 11
+     - 191.5, 191
+     - 575.5, 575
+     - 895.5, 895
+     - 0 LSB
+
+The fine top plates sat at 0.788 to 0.789 V at the fine-phase decisions, as in ``selfcal`` at tt. The run
+simulates 23 µs (10.4 µs of calibration, then the 24 conversions) and took 60.2 minutes of wall time on one
+core, at nice 5.

@@ -7,10 +7,21 @@ of gain near 4, and resolves the amplifier output with a 7-bit fine capacitive D
 The amplifier's nonlinearity is corrected by piecewise-linear segment calibration: 8 segments, each with an
 offset code and a slope code, found by the sequencer's own binary search against precise endpoint inputs.
 
-The sampler and the fine array are simulated from their schematics. The core (residue amplifier and
-comparator) is drawn and simulated from its extracted layout. Every figure names the bench that made it, and
-all of them come from the CI run of ``signoff run`` (``.ci/run``) unless the table says otherwise. The figures
-that need the real-number model (INL, DNL, SNDR, SFDR) are not available yet.
+A conversion takes 16 clocks. The input is tracked for three clocks, and then the four coarse decisions are
+made through the amplifier, with the fine array holding the amplifier's zero-input output so that the
+amplifier's own offset cancels. In the transfer clock the centre half-unit switches in, the amplifier
+settles, and the fine array samples its output (the fine sample). The first three fine decisions choose a
+segment at each segment's calibrated start level, and the last four resolve the code within it with that
+segment's offset and slope applied. One StrongARM comparator makes every decision.
+
+Three kinds of figure appear here, and each names its source. Transistor figures come from ngspice with the
+kit's models, with the sampler and the fine array from their schematics and the core (residue amplifier and
+comparator) from its extracted layout. Model figures come from the real-number SystemVerilog model
+(``model/analog_model.sv``) driven by the unchanged sequencer, whose every parameter is taken from block runs
+of the same cells at the same corner and mismatch sample. Layout figures come from the drawn core. Unless a
+table says otherwise, figures are from ``signoff sim signoff/hawsegsar.toml BENCH`` runs of the nominal sample
+at each corner, made on 2026-12-21 from the sources of this revision, and the transistor figures that were
+not rerun are from the previous CI run of ``signoff run`` on a clean clone.
 
 Pins
 ----
@@ -94,33 +105,75 @@ typical figure is at tt. A figure with mismatch is a sigma or a worst case over 
    * - Sample rate
      -
      - 2
-     -
+     - 3
      - MS/s
-     - 32 MHz clock, 16 clocks a conversion
+     - 32 MHz clock, 16 clocks a conversion; 48 MHz for 3 MS/s
+   * - INL after calibration, largest magnitude
+     - 0.35
+     - 0.39
+     - 0.39
+     - LSB
+     - ``model_linearity``, model
+   * - DNL after calibration, most negative
+     - -0.50
+     - -0.38
+     - -0.27
+     - LSB
+     - ``model_linearity``, model
+   * - Offset after calibration
+     - -0.11
+     - -0.11
+     - -0.11
+     - LSB
+     - ``model_linearity``, model
+   * - SNDR, -1 dBFS tone near Nyquist, 2 MS/s
+     - 60.06
+     - 60.22
+     - 60.35
+     - dB
+     - ``model_tone``, model, noise estimated from .noise
+   * - SFDR, same tone
+     - 81.8
+     - 83.6
+     - 83.6
+     - dB
+     - ``model_tone``, model
    * - Analog power at 2 MS/s
      -
      - 0.361
      -
      - mW
-     - ``power``, schematic with extracted core
+     - ``power``, transistors with the extracted core
    * - Segment-7 conversion error after self-calibration
      - 0
      - 0
      - 0
      - LSB
-     - ``selfcal``; 1 LSB at ff, 1.08 V, 85 °C and with mismatch
+     - ``selfcal``, transistors; 1 LSB at ff, 1.08 V, 85 °C and with mismatch
+   * - Segment-7 conversion error with the model's calibration codes
+     -
+     - 1
+     -
+     - LSB
+     - ``segment7``, transistors with the model's codes loaded
    * - Residue amplifier gain at zero input
      - 3.48
      - 4.11
      - 4.94
      -
      - ``amp_curve``, extracted core
-   * - Residue amplifier time constant, 0.8 pF load
-     - 2.04
-     - 2.17
-     - 2.30
+   * - Residue amplifier time constant, fine array as load
+     - 2.35
+     - 2.90
+     - 3.57
      - ns
-     - ``amp_step``, extracted core
+     - the model's block run ``amp_settling``, extracted core
+   * - Model against the extracted core, amplifier output at the fine sample
+     - 0.035
+     - 0.062
+     - 0.352
+     - mV
+     - ``amp_agreement``, 41 points
    * - Residue amplifier input offset, sigma
      - 1.59
      - 1.61
@@ -140,11 +193,17 @@ typical figure is at tt. A figure with mismatch is a sigma or a worst case over 
      - ns
      - ``comparator_decide``, extracted core
    * - Sampler k (top-plate swing over input), core as load
+     - 0.827
+     - 0.832
      - 0.833
-     - 0.838
-     - 0.841
      -
-     - ``sampler_track``, schematic
+     - the model's block run ``sampler_levels``, schematic
+   * - Sampler aperture delay after track falls
+     - 105
+     - 147
+     - 147
+     - ps
+     - the model's block run ``sampler_levels``, ramps of 4.4 V/µs
    * - Sampling error, largest
      - 0.063
      - 0.075
@@ -179,12 +238,146 @@ typical figure is at tt. A figure with mismatch is a sigma or a worst case over 
 Offsets and errors before and after calibration
 -----------------------------------------------
 
-Before calibration, the converter's segment starts are off by the amplifier's offset times its gain, the
-comparator's offset and the gain error of the amplifier against the fine array's nominal gain of 4. Referred
-to the fine array in LSB, the trim that these need at the segment-0 start is 2.3 LSB on average at tt, 9.0
-LSB at ss_cold and 5.5 LSB at ff_hot, and 11.6 LSB in the worst of 30 samples (``core_offsets``). After
-calibration the segment-7 conversions of ``selfcal`` are within the stated error of the ideal code. The
-converter's INL, DNL and offset after calibration come with the real-number model.
+"Before" is the converter with every trim at zero (offset codes 256, slope codes 0), and "after" is the
+same converter after the sequencer's own calibration against the endpoint inputs. The converter's figures
+come from the model's code-density scans (``model_linearity``): INL against the end-point line, DNL against
+the same line's step, and offset read at mid-scale, at the transition into code 512. The scan with the trims
+at zero steps 1/4 LSB, the calibrated one 1/32 LSB within 1 LSB of every segment boundary and 1/8 LSB elsewhere.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 10 10 10
+
+   * - Error
+     - tt before
+     - tt after
+     - ss_cold before
+     - ss_cold after
+     - ff_hot before
+     - ff_hot after
+   * - Segment start error, largest (LSB): the offset trim found, then the INL left at a segment start
+     - 4.0
+     - 0.22
+     - 1.6
+     - 0.24
+     - 8.3
+     - 0.23
+   * - Segment gain error at the segment end, largest (LSB): the slope trim found, then the INL change across a segment
+     - 1.4
+     - 0.19
+     - 0.4
+     - 0.25
+     - 2.4
+     - 0.34
+   * - INL, largest magnitude (LSB)
+     - 9.30
+     - 0.39
+     - 1.67
+     - 0.35
+     - 19.7
+     - 0.38
+   * - DNL, most negative (LSB)
+     - -1 (missing codes)
+     - -0.38
+     - -0.50
+     - -0.27
+     - -1 (missing codes)
+     - -0.50
+   * - Offset at mid-scale (LSB)
+     - 0.13
+     - -0.11
+     - 1.63
+     - -0.11
+     - 0.13
+     - -0.11
+
+The amplifier's input offset (sigma 1.61, 1.64 and 1.59 mV at tt, ss_cold and ff_hot) and the comparator's
+(sigma 2.55, 2.55 and 2.52 mV at 0.8 V of common mode) are per-device figures from ``core_offsets``, 30
+samples on the extracted core. Before calibration the amplifier's offset is already cancelled in the coarse
+decisions by the first release of the fine array, and both offsets shift the segment starts. After calibration
+they are not measured on their own, because the offset trims take them out together with the segment starts.
+The worst trim they need, with the segment-0 start, is 11.6 of the 32 LSB range at ss_cold
+(``offset_trim_need``).
+
+The segment errors before calibration are smallest at ss_cold because its gain times k, 4.94 times 0.833, is
+closest to the fine array's nominal gain of 4. With mismatch, three samples at ss_cold gave INL of 0.43 to
+0.62 LSB and DNL down to -0.78 LSB after calibration, the DNL at code 511, where the MSB transition's
+uncalibrated coarse levels meet. The CI rows run ten samples at every corner.
+
+Dynamic performance
+-------------------
+
+The tone is -1 dBFS at 0.49 of the sample rate, coherent over 4096 samples, after the model's calibration at
+the same clock. The noise in these runs is estimated from ``.noise`` (see Noise).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Figure
+     - tt, 2 MS/s
+     - ss_cold, 2 MS/s
+     - ff_hot, 2 MS/s
+     - tt, 3 MS/s
+     - ss_cold, 3 MS/s
+     - ff_hot, 3 MS/s
+   * - SNDR (dB)
+     - 60.22
+     - 60.35
+     - 60.06
+     - 60.05
+     - 59.97
+     - 59.96
+   * - SFDR (dB)
+     - 83.6
+     - 83.6
+     - 81.8
+     - 83.1
+     - 77.5
+     - 84.2
+   * - ENOB (bits)
+     - 9.71
+     - 9.73
+     - 9.68
+     - 9.68
+     - 9.67
+     - 9.67
+   * - SNDR with the comparator's noise at the plan's 0.6 mV (dB)
+     - 59.53
+     - 59.64
+     - 58.98
+     -
+     -
+     -
+
+The Walden figure of merit, P / (2^ENOB · fs), is 215 fJ per conversion step at 2 MS/s with the 0.361 mW of
+the ``power`` run at tt. Power at 3 MS/s was not simulated. The amplifier and its bias take about 0.355 of the
+0.361 mW and do not depend on the clock, so 146 fJ per step at 3 MS/s is an estimate made with the 2 MS/s
+power.
+
+Power by source
+---------------
+
+From the ``power`` run at tt: the whole converter on transistors converting a -1 dBFS, 0.98 MHz tone at
+2 MS/s, averaged over 2 µs. The sequencer's logic is not included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Power (mW)
+   * - vdd (amplifier, comparator, switch drivers)
+     - 0.325
+   * - ibias (tail bias input)
+     - 0.031
+   * - vrefp
+     - 0.005
+   * - vrefn (it takes in 0.001 mW, counted as drawn)
+     - 0.001
+   * - vcmt
+     - 0.0001
+   * - Total
+     - 0.361
 
 Area
 ----
@@ -192,10 +385,69 @@ Area
 The drawn core is 5299 µm². The sampler and the fine array are not drawn yet. Their MIM capacitors alone,
 summed from the schematics' cap_cmim sizes, take 2047 µm² in the sampler's arrays (two sides of 16 units of
 64 µm²), 128 µm² in its two top-plate capacitors, 335 µm² in its bootstrap capacitor and 830 µm² in the fine
-array. That is an estimate from device areas, not a layout.
+array, 3340 µm² in all. That is an estimate from device areas, not a layout, and leaves out the switches,
+their drivers and the wiring. The sequencer, placed and routed by the stock OpenROAD flow (bench ``flow``),
+has 28067 µm² of standard cells at 39 % utilisation, so it is the largest block of the converter.
+
 
 Noise
 -----
 
-The noise of the comparator and the amplifier will be estimated from .noise, because ngspice has no periodic
-noise analysis and its devices are silent in a transient. That estimate is not made yet.
+ngspice has no periodic noise analysis, and its devices are silent in a transient, so the noise of the
+comparator and of the amplifier is estimated from ``.noise`` and applied in the model as seeded random draws.
+Every figure above that depends on noise rests on these estimates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - tt
+     - ss_cold
+     - ff_hot
+     - How it is estimated
+   * - Residue amplifier, at its output (mV rms)
+     - 0.386
+     - 0.391
+     - 0.378
+     - ``.noise`` of the core's amplifier with the fine array as load, integrated from 1 kHz to 10 GHz
+   * - Comparator, at its input (mV rms)
+     - 0.081
+     - 0.058
+     - 0.101
+     - ``.noise`` of the comparator's front end (tail and input pair), integrated from 1 kHz to 1/(2 t) with t its 1 mV decision time
+   * - Coarse sampling kT/C, differential (mV rms)
+     - 0.072
+     - 0.063
+     - 0.079
+     - 2kT/C with 1.6 pF a side
+   * - Fine sample kT/C (mV rms at the fine top plates)
+     - 0.118
+     - 0.104
+     - 0.128
+     - 2kT/C with 0.6 pF a side
+
+The comparator's estimate leaves out its latch and reset devices, because a clocked latch has no DC point that
+looks like the start of a decision (see the design notes). It errs low. With the comparator's noise set to the
+plan's budget of 0.6 mV instead, the model's SNDR drops by 0.7 to 1.1 dB and stays above 58.9 dB.
+
+Figures
+-------
+
+.. figure:: figures/model_inl_dnl.png
+
+   INL and DNL at tt with the trims at zero and after calibration. Model, ``make model-plots``
+   (``scripts/plot_model.py``, bench ``model_linearity``).
+
+.. figure:: figures/model_spectrum.png
+
+   Spectrum of the -1 dBFS near-Nyquist tone at 2 MS/s at tt. Model, ``make model-plots`` (bench
+   ``model_tone``).
+
+.. figure:: figures/amp_curve.png
+
+   Residue amplifier transfer curve at the three corners. Extracted core, ``scripts/plot_amp_curve.py``
+   (bench ``amp_curve``).
+
+.. figure:: figures/core_layout.png
+
+   The drawn core. Layout, ``make core-picture``.

@@ -155,3 +155,42 @@ latch before the pair had integrated any gain. Larger devices alone did not fix 
 comes before the latch. ``core_offsets`` gives 2.38 to 2.55 mV on the extracted core, and the decision time
 for 1 mV is 3.45 ns at ss_cold. The comparator's input capacitance rose from about 30 to about 90 fF a side
 during a decision, so the fine array's benches now load it with 75 fF.
+
+Comparator noise for the model
+------------------------------
+
+A clocked latch has no DC point that looks like the start of a decision, and three ways of taking ``.noise``
+on the whole comparator failed. With the clock high and both inputs equal the DC point is the latch's balanced
+state, where the input pair sits in triode with 10 mV across it. The noise read 1.04 mV at tt, the model's
+single-shot calibration searches scattered the slope codes by ±3 codes, and INL at tt reached 0.71 to 1.00
+LSB over five noise seeds. Holding the clock where the comparator's own buffered clock is at mid-supply gave
+a saturated pair and 0.33 mV at tt, but the two inverters make that point a few microvolts wide, and at
+ss_cold the solver fell back to the balanced state (1.35 mV). With mismatch the balanced state sits anywhere
+near the trip point, and four samples at ss_cold read 4 mV to 244 mV, which drove the model's calibration
+to its rails and INL to 21 LSB.
+
+The estimate now takes the comparator's front end alone: its tail gated on and its input pair, sized from the
+schematic and with their own mismatch, drains at vdd as when a decision starts, with the drain currents read
+through noiseless current-controlled sources. The pair's input-referred noise is integrated from 1 kHz to
+1/(2 t), where t is the decision time for 1 mV. It reads about 75 µV at tt. It leaves out the latch and the
+reset devices, so it errs low, and the datasheet says so. The residue amplifier's noise is its output noise
+with the fine array as load, a plain linear ``.noise``.
+
+Run time of the model's block runs
+----------------------------------
+
+The first model runs took about 9 minutes of block runs for each corner and sample, most of it in the
+sampler's 80-clock transient. ngspice caps its step at the print step when no maximum step is given, so
+``tran 0.1n`` forced more than 30,000 steps. With a 1 ns maximum step for the sampler, the fine array and the
+comparator's offset staircases, and 50 ps for the comparator's decision times, the block runs take about two
+minutes, and the sampler's top-plate readings moved by 4 µV at most (0.003 LSB), the fine steps and the
+staircase decisions not at all. The decision time moved by 0.3 %.
+
+Scans of the model
+------------------
+
+With the trims at zero the converter's gain is off by about 11 LSB, so a scan from -2 to 1026 LSB never
+reached codes 0 and 1023, and the code-density measurement rightly refused it. Both scans now run from -12 to
+1036 LSB. The comparator's decision-time run first counted latch crossings from the start of the run, which
+read a crossing before its clock edge whenever the latch came up high, so each delay is now taken from the
+first crossing after its own rising edge.

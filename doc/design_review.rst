@@ -6,8 +6,7 @@ requirements and the plan. They worked concrete cases through it by hand and rep
 show. A second reading of the plan added three cases (R1 to R3), and a reading of the first circuit, run at the
 crossings of the specification's ranges, added two more (DR11 and DR12). The table keeps each failing case,
 its severity, the fix, and the test or run that covers it. "Pending" means the covering run comes with a part
-that is not built yet (the real-number model, or the drawing of the sampler and the fine array) and is listed
-in ``signoff/pending``.
+that is not built yet (the drawing of the sampler and the fine array) and is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -36,9 +35,9 @@ in ``signoff/pending``.
      - serious
      - A rising fine code lowers F. A high decision clears the trial bit in the coarse phase and keeps it in
        the fine phase and in both calibration searches (see R2).
-     - The sequencer bench (``tests/sequencer``) converts a slow ramp over D = 512 to 575 after calibration
-       with no falling code and no trim at a rail; ``selfcal`` converts on transistors. A whole-circuit ramp
-       comes with the model's bench (pending).
+     - The sequencer bench (``sequencer``, on the real-number model) converts a slow ramp over D = 512 to 575
+       and one over the whole range after calibration with no falling code and no trim at a rail; ``selfcal``
+       converts on transistors, and ``model_linearity`` scans the whole range on the model at every corner.
    * - DR3
      - One control named track on both the sampler and the fine array would make the fine bottom plates leave
        the amplifier at the end of clock 2, so every coarse decision reads a frozen DAC.
@@ -56,8 +55,10 @@ in ``signoff/pending``.
      - The sequencer bench drives an offset search past its range in both directions and checks the rail and
        the flag. Row ``offset_trim_need`` (``core_offsets``, 30 samples at every corner) holds the amplifier
        offset times gain, the comparator offset and the segment-0 start inside 24 of the 32 LSB. The
-       amplifier's own 4 LSB share is missed at ss_cold and listed. ``model_linearity`` with forced ±3σ
-       offsets comes with the model (pending).
+       amplifier's own 4 LSB share is missed at ss_cold and listed. ``model_linearity`` at ss_cold and ff_hot
+       runs the directed cases of ``tests/cases/directed_offsets.json`` (amplifier output offset of ±24.4 mV
+       and comparator offset of ±7.65 mV, same sign) on every sample and prints ``directed_inl_lsb``,
+       ``directed_dnl_min_lsb`` and ``directed_rail``.
    * - DR5
      - With C_F/256 a fine LSB and 1/8 LSB trim steps, the trim unit would be 0.29 fF, below the kit's smallest
        MIM capacitor. Sizing it up makes C_F 4 pF and the transfer too slow.
@@ -66,7 +67,9 @@ in ``signoff/pending``.
        behind a divide-by-8 bridge. No drawn capacitor is below 1.3 µm².
      - ``tests/test_fine_dac_caps.py`` reads every cap_cmim of the fine array. Row ``amp_time_constant``
        (``amp_step``, τ at most 2.4 ns at every corner) and ``amp_agreement`` on the extracted core give the
-       settling. The fine array is not drawn yet, so its DRC is still open.
+       settling, and ``amp_agreement`` holds the model's amplifier output at the fine sample within 2 mV of
+       the extracted core's (row ``amp_model_agreement``). The fine array is not drawn yet, so its DRC is
+       still open.
    * - DR6
      - An uncalibrated comparator offset of σ = 5 mV uses 3.9 LSB of the ±4 LSB overrange at G = 3.1, and the
        coarse steps get missing codes.
@@ -75,15 +78,17 @@ in ``signoff/pending``.
        4.6 to 9.3 mV, mostly from the latch, so the pair is now 16/0.5 µm, the latch 8/0.5 and 4/0.4 µm, and
        a 1/0.5 µm tail lets the pair integrate longer.
      - Rows ``comparator_offset_low_cm`` and ``comparator_offset_high_cm`` (``core_offsets``, 30 fixed-seed
-       samples at every corner on the extracted core). ``model_linearity`` with a forced 3σ offset comes
-       with the model (pending).
+       samples at every corner on the extracted core). The directed cases of ``model_linearity`` force a 3σ
+       comparator offset of each sign at ff_hot and print ``directed_coarse_missing_codes``, the missing codes
+       next to a multiple of 64.
    * - DR7
      - A minimum-length transmission gate at ss_cold is open around 0.6 V, and its track distortion misses
        the SFDR stretch row.
      - minor
      - Sampling gates at L = 0.3 µm with R_on at most 120 Ω over 0.2 to 1.0 V at ss_cold.
-     - Row ``sampling_gate_ohm`` (``sampler_ron``), 104.9 Ω at ss_cold on the schematic. The track HD3 run
-       comes with the model's tone bench (pending).
+     - Row ``sampling_gate_ohm`` (``sampler_ron``), 104.9 Ω at ss_cold on the schematic. The model carries
+       the sampler's measured level errors and aperture delay, and ``model_tone`` holds SFDR at 2 MS/s
+       (stretch row ``sfdr_model``). A transistor track-and-hold HD3 run is not made.
    * - DR8
      - An input within 1/8 LSB above the start of segment 7 can resolve in segment 6, whose slope
        ``selfcal`` does not calibrate.
@@ -96,8 +101,10 @@ in ``signoff/pending``.
      - minor
      - Comparator decision at most 8 ns at ss_cold; the model takes settling and decision time from block
        runs at each clock rate.
-     - Row ``comparator_decision`` (``comparator_decide``), 1.38 ns for 1 mV at ss_cold on the schematic. The
-       48 MHz coarse-phase run comes with the model (pending).
+     - Row ``comparator_decision`` (``comparator_decide``), 3.45 ns for 1 mV at ss_cold on the extracted core.
+       The model takes the decision time at 32 and 48 MHz and the amplifier's settling from block runs of
+       each corner, and ``model_tone`` prints SNDR at 3 MS/s (stretch row ``sndr_3msps_model``). A
+       whole-circuit coarse phase at 48 MHz on transistors is not made.
    * - DR10
      - CI time was underestimated (each mismatch sample needs its own block runs, and the core's DRC, LVS and
        extraction were left out).
@@ -112,8 +119,9 @@ in ``signoff/pending``.
      - A switch shorts topp to topn while hold_top is asserted, and the whole hold path between the two top
        plates is at most 150 Ω. Since DR11 the short is a bootstrapped NMOS.
      - Row ``top_switch_ohm`` (``sampler_ron``, differential, every switch in parallel), 80 Ω at ss_cold on
-       the schematic. The u0 term of the model and near-Nyquist conversions on transistors come with the
-       model (pending).
+       the schematic. The model's aperture delay comes from two ramps at the tone's zero-crossing slope, so
+       the hold path's share of u0 is in it. ``make near-nyquist`` converts 16 samples of a near-Nyquist tone
+       on transistors with the model's calibration loaded and compares them with the model (``doc/corners.rst``).
    * - R2
      - The fine phase has the opposite decision sense to the coarse phase: with one sense, conversions and both
        calibration searches run to a rail.

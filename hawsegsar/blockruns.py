@@ -35,6 +35,7 @@ class Setting:
     vdd: float
     corner: str
     minutes: float = 15
+    temperature: float = 27.0
 
 
 def setting_from_environment(minutes=15):
@@ -44,7 +45,7 @@ def setting_from_environment(minutes=15):
         raise BlockRunError(f"not set: {', '.join(missing)}")
     setting = Setting(Path(os.environ["SIGNOFF_HEADER"]).resolve(), Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
                       Path(os.environ["SIGNOFF_DIR"]).resolve(), float(os.environ["SIGNOFF_VDD"]),
-                      os.environ.get("SIGNOFF_CORNER", "unknown"), minutes)
+                      os.environ.get("SIGNOFF_CORNER", "unknown"), minutes, float(os.environ.get("SIGNOFF_TEMP", "27")))
     for path in (setting.header, setting.netlist):
         if not path.is_file():
             raise BlockRunError(f"no such file: {path}")
@@ -52,8 +53,25 @@ def setting_from_environment(minutes=15):
     return setting
 
 
+_MAX_STEP = re.compile(r"^(\s*tran\s+\S+\s+\S+\s+0\s+)(\S+)\s*$", re.M)
+
+
 def run_deck(setting, name, body):
-    """Write name.sp beside the others, run it there and return its log. Any ngspice trouble raises."""
+    """Write name.sp beside the others, run it there and return its log. Any ngspice trouble raises.
+
+    A transient that stops with 'Timestep too small' runs once more with half its maximum step. The kit's
+    models meet this now and then on one step size at one corner and pass on either side of it."""
+    try:
+        return _run_once(setting, name, body)
+    except BlockRunError as error:
+        match = _MAX_STEP.search(body)
+        if "Timestep too small" not in str(error) or not match:
+            raise
+        halved = f"{float(match[2].rstrip('np')) / 2:g}{match[2][-1]}"
+        return _run_once(setting, f"{name}_finer", _MAX_STEP.sub(lambda found: found[1] + halved, body, count=1))
+
+
+def _run_once(setting, name, body):
     deck = setting.folder / f"{name}.sp"
     log = setting.folder / f"{name}.log"
     deck.write_text(f"* {name} at {setting.corner}\n.include \"{setting.header}\"\n.include \"{setting.netlist}\"\n\n"
@@ -108,16 +126,22 @@ def read_table(path, count):
 
 
 def ramp_threshold(levels, decisions):
-    """Input level at which the decisions of a monotonic ramp change, midway between the two samples around it."""
+    """Input level at which an evenly stepped ramp's decisions change, counted as a code density: the first level
+    less half a step, plus one step for each decision that reads as the first one did.
+
+    A comparator with mismatch at ff_hot was seen to flip back once at 0.1 mV steps right at its threshold, so
+    changes within three steps of each other are counted. Changes further apart mean a broken run and raise."""
     if len(levels) != len(decisions) or len(levels) < 2:
         raise BlockRunError("a ramp needs two or more samples, one decision each")
+    step = levels[1] - levels[0]
+    if step == 0 or any(abs((later - earlier) - step) > 1e-9 * abs(step) for earlier, later in zip(levels, levels[1:])):
+        raise BlockRunError("the ramp's levels are not evenly stepped")
     changes = [index for index in range(1, len(decisions)) if decisions[index] != decisions[index - 1]]
-    if not changes:
+    if not changes or decisions[0] == decisions[-1]:
         raise BlockRunError("the decision never changes over the ramp")
-    if len(changes) > 1:
-        raise BlockRunError(f"the decision changes {len(changes)} times over one ramp")
-    index = changes[0]
-    return (levels[index - 1] + levels[index]) / 2
+    if changes[-1] - changes[0] > 3:
+        raise BlockRunError(f"the decision changes {len(changes)} times over one ramp, {changes[-1] - changes[0]} steps apart")
+    return levels[0] - step / 2 + step * decisions.count(decisions[0])
 
 
 # Sources
@@ -197,31 +221,52 @@ def amp_curve(setting):
     return AmpCurve(u, a, common[middle])
 
 
-# sampler: k and the coarse DAC levels
+# sampler: k, the sixteen coarse levels and the aperture delay
 
-# (input in volts, coarse code of clocks 3 to 6, resolved code)
-SAMPLER_FRAMES = (
-    (0.0, (8, 8, 8, 8), 8),
-    (0.1, (8, 8, 8, 8), 8),
-    ((380 - 512) * LSB_VOLTS, (8, 4, 6, 5), 5),
-)
+FRAME_CLOCKS = 4
+LEVEL_INPUTS = [dac_level(code) for code in range(16)]
+K_INPUTS = (dac_level(8) - 0.025, dac_level(8) + 0.025)
+
+# The slope of a -1 dBFS tone at 0.98 MHz as it crosses zero, in both directions
+RAMP_SLOPE = 2 * math.pi * 0.98e6 * 0.8 * 10 ** (-1 / 20)
+
+
+@dataclass(frozen=True)
+class SamplerFigures:
+    k: float
+    level_errors: list
+    aperture_delay: float
+
+
+def sampler_frames():
+    """(input, slope, coarse code) of each frame: the sixteen levels, two for k, two ramps through code 8."""
+    frames = [(level, 0.0, code) for code, level in enumerate(LEVEL_INPUTS)]
+    frames += [(level, 0.0, 8) for level in K_INPUTS]
+    frames += [(dac_level(8), RAMP_SLOPE, 8), (dac_level(8), -RAMP_SLOPE, 8)]
+    return frames
 
 
 def sampler_levels(setting):
-    """(k, {coarse code: DAC level error in volts}) from the top plates at the end of clock 7 of each frame."""
-    frame_clocks = 8
-    clocks = frame_clocks * len(SAMPLER_FRAMES)
-    track = [1 if clock % frame_clocks < 3 else 0 for clock in range(clocks)]
-    centre = [1 if clock % frame_clocks == 7 else 0 for clock in range(clocks)]
+    """Each frame tracks for 3 clocks and holds its code for one, with the centre half-unit as at the fine sample."""
+    frames = sampler_frames()
+    clocks = FRAME_CLOCKS * len(frames)
+    track = [1 if clock % FRAME_CLOCKS < 3 else 0 for clock in range(clocks)]
+    centre = [1 if clock % FRAME_CLOCKS == 3 else 0 for clock in range(clocks)]
     codes = []
-    for _, trials, resolved in SAMPLER_FRAMES:
-        codes += [0, 0, 0, *trials, resolved]
+    for _, _, code in frames:
+        codes += [0, 0, 0, code]
 
-    # the input moves to the next level early in the next frame's track
-    difference = [(0.0, f"{SAMPLER_FRAMES[0][0]:.9g}")]
-    for index in range(1, len(SAMPLER_FRAMES)):
-        begin = index * frame_clocks * PERIOD + 2e-9
-        difference += [(begin, f"{SAMPLER_FRAMES[index - 1][0]:.9g}"), (begin + EDGE, f"{SAMPLER_FRAMES[index][0]:.9g}")]
+    # each frame's input crosses its level as the frame's track ends; a static input steps early in the track
+    difference = [(0.0, f"{frames[0][0]:.9g}")]
+    for index, (level, slope, _) in enumerate(frames):
+        begin = index * FRAME_CLOCKS * PERIOD + 2e-9
+        sample = (index * FRAME_CLOCKS + 3) * PERIOD
+        start_level = level + slope * (begin + EDGE - sample)
+        end_time = (index + 1) * FRAME_CLOCKS * PERIOD + 1e-9
+        if index:
+            difference.append((begin, difference[-1][1]))
+        difference.append((begin + EDGE, f"{start_level:.9g}"))
+        difference.append((end_time, f"{level + slope * (end_time - sample):.9g}"))
 
     lines = [
         *supplies(), *bias(),
@@ -245,28 +290,31 @@ def sampler_levels(setting):
         "cloadn outn 0 0.8p",
         ".control",
         "save v(topp) v(topn)",
-        f"tran 0.1n {clocks * PERIOD:.6g}",
+        f"tran 0.1n {clocks * PERIOD:.6g} 0 1n",
         "let top_difference = v(topp) - v(topn)",
     ]
-    for index in range(len(SAMPLER_FRAMES)):
-        lines.append(f"meas tran top_{index} find top_difference at={((index + 1) * frame_clocks * PERIOD - 0.2e-9):.6g}")
+    for index in range(len(frames)):
+        lines.append(f"meas tran top_{index} find top_difference at={((index + 1) * FRAME_CLOCKS * PERIOD - 0.2e-9):.6g}")
     lines.append(".endc")
     text = run_deck(setting, "sampler_levels", "\n".join(lines))
-    figures = read_figures(text, [f"top_{index}" for index in range(len(SAMPLER_FRAMES))])
-    tops = [figures[f"top_{index}"] for index in range(len(SAMPLER_FRAMES))]
-    return levels_from_tops(tops)
+    figures = read_figures(text, [f"top_{index}" for index in range(len(frames))])
+    return sampler_from_tops([figures[f"top_{index}"] for index in range(len(frames))])
 
 
-def levels_from_tops(tops):
-    """k from the two code-8 frames, then each frame's DAC level error with that k."""
-    (low_input, _, _), (high_input, _, _) = SAMPLER_FRAMES[0], SAMPLER_FRAMES[1]
-    k = (tops[0] - tops[1]) / (high_input - low_input)
+def sampler_from_tops(tops):
+    """k from the two k frames, level errors referred to the input with that k, and the delay from the ramps."""
+    frames = sampler_frames()
+    if len(tops) != len(frames):
+        raise BlockRunError(f"{len(tops)} top-plate readings for {len(frames)} frames")
+    low, high = tops[16], tops[17]
+    k = (low - high) / (K_INPUTS[1] - K_INPUTS[0])
     if not math.isfinite(k) or k <= 0:
         raise BlockRunError(f"the sampler gives k = {k}, so the top plates do not follow the input")
-    errors = {}
-    for top, (level, _, resolved) in zip(tops, SAMPLER_FRAMES):
-        errors.setdefault(resolved, []).append(top / k + level - dac_level(resolved))
-    return k, {code: sum(values) / len(values) for code, values in errors.items()}
+    errors = [top / k + level - dac_level(code) for top, (level, _, code) in zip(tops[:16], frames[:16])]
+    # top = k (DAC - v(t + aperture)), so a rising input reads lower when the sample is taken late
+    rising, falling = tops[18], tops[19]
+    aperture = (falling - rising) / (2 * k * RAMP_SLOPE)
+    return SamplerFigures(k, errors, aperture)
 
 
 # fine_dac: alpha, F0 and the bit steps
@@ -275,6 +323,7 @@ def levels_from_tops(tops):
 COMPARATOR_LOAD = ("ccomparator_p topp 0 75f", "ccomparator_n topn 0 75f")
 
 BASELINE = {"seg2": 1, "bit2": 1, "offset8": 1, "slope6": 1}
+CLOCK7_CODE = {"bit2": 1, "offset8": 1, "slope6": 1}
 SETTLE = 15.5e-9
 
 
@@ -319,7 +368,7 @@ def fine_steps(setting, output_common_mode, step=0.1):
         *COMPARATOR_LOAD,
         ".control",
         "save v(topp) v(topn) v(inp) v(inn)",
-        f"tran 50p {clocks * PERIOD:.6g} 0 200p",
+        f"tran 50p {clocks * PERIOD:.6g} 0 1n",
         "let top_difference = v(topp) - v(topn)",
         "let input_difference = v(inp) - v(inn)",
         "let top_common = (v(topp) + v(topn)) / 2",
@@ -362,8 +411,8 @@ def fine_array_from_tops(figures, tops):
 
 def comparator_offset(setting, common_mode):
     """Threshold of inp - inn: a coarse staircase over +-10 mV, then a fine one around what it found."""
-    coarse = comparator_threshold(setting, "comparator_coarse", common_mode, 0.0, 10e-3, 0.5e-3)
-    return comparator_threshold(setting, "comparator_fine", common_mode, coarse, 0.5e-3, 0.05e-3)
+    coarse = comparator_threshold(setting, "comparator_coarse", common_mode, 0.0, 10e-3, 1e-3)
+    return comparator_threshold(setting, "comparator_fine", common_mode, coarse, 1e-3, 0.1e-3)
 
 
 def comparator_threshold(setting, name, common_mode, centre, span, resolution):
@@ -394,7 +443,7 @@ def comparator_threshold(setting, name, common_mode, centre, span, resolution):
         "xwire_decision decision 0 cparasitic c=20f",
         ".control",
         "save v(decision)",
-        f"tran 50p {clocks * PERIOD:.6g}",
+        f"tran 50p {clocks * PERIOD:.6g} 0 1n",
     ]
     for clock in range(len(staircase)):
         lines.append(f"meas tran decision_{clock} find v(decision) at={clock * PERIOD + PERIOD - 2e-9:.6g}")
@@ -407,18 +456,243 @@ def comparator_threshold(setting, name, common_mode, centre, span, resolution):
     return (rising + falling) / 2
 
 
-def characterise(setting):
+# comparator decision time
+
+TIMING_INPUTS = (-10e-3, 1e-3, -1e-3, 1e-3, -1e-3, 10e-3, -10e-3, 10e-3, -10e-3)
+
+
+def comparator_timing(setting, common_mode, offset, period):
+    """(decision time at 1 mV, regeneration time constant) from clocks of alternating sign past the offset."""
+    clocks = len(TIMING_INPUTS) + 1
+    points = [(0.0, f"{offset + TIMING_INPUTS[0]:.7g}")]
+    for clock in range(1, len(TIMING_INPUTS)):
+        edge_time = clock * period
+        points += [(edge_time, f"{offset + TIMING_INPUTS[clock - 1]:.7g}"),
+                   (edge_time + EDGE, f"{offset + TIMING_INPUTS[clock]:.7g}")]
+    lines = [
+        *supplies(with_references=False),
+        f"vclk clk_source 0 pulse(0 {{vdd}} {period / 2:.6g} {EDGE:.6g} {EDGE:.6g} {period / 2 - EDGE:.6g} {period:.6g})",
+        "rclk clk_source clk 50",
+        f"vdiff input_diff 0 {pwl(points)}",
+        f"binp inp_source 0 v = {common_mode:.6g} + v(input_diff)/2",
+        f"binn inn_source 0 v = {common_mode:.6g} - v(input_diff)/2",
+        "rinp inp_source inp 2k",
+        "rinn inn_source inn 2k",
+        "ctopp inp 0 650f",
+        "ctopn inn 0 650f",
+        *bias(), "vamp_in amp_in 0 {0.7 + 0}",
+        "xcore amp_in amp_in amp_outp amp_outn ibias inp inn clk decision decision_b vdd 0 core",
+        "xwire_decision decision 0 cparasitic c=20f",
+        ".control",
+        "save v(clk) v(decision)",
+        f"tran 20p {clocks * period:.6g} 0 50p",
+    ]
+    # the lead clock sets the latch low, so every later clock flips it once, after its own rising edge
+    for clock in range(1, len(TIMING_INPUTS)):
+        lines.append(f"meas tran delay_{clock} trig v(clk) val={setting.vdd / 2:.6g} rise={clock + 1} "
+                     f"targ v(decision) val={setting.vdd / 2:.6g} td={clock * period + period / 2:.6g} cross=1")
+    lines.append(".endc")
+    name = f"comparator_timing_{round(1e-6 / period)}mhz"
+    text = run_deck(setting, name, "\n".join(lines))
+    figures = read_figures(text, [f"delay_{clock}" for clock in range(1, len(TIMING_INPUTS))])
+    delays = [figures[f"delay_{clock}"] for clock in range(1, len(TIMING_INPUTS))]
+    return timing_from_delays(delays, period)
+
+
+def timing_from_delays(delays, period):
+    """The slowest decision at each overdrive, and tau = (t(1 mV) - t(10 mV)) / ln 10."""
+    small = [delay for delay, level in zip(delays, TIMING_INPUTS[1:]) if abs(level) < 5e-3]
+    large = [delay for delay, level in zip(delays, TIMING_INPUTS[1:]) if abs(level) > 5e-3]
+    if not small or not large or not all(0 < delay < period / 2 for delay in delays):
+        raise BlockRunError(f"comparator decision times {delays} do not fit the clock's high half ({period / 2:.3g} s)")
+    slow, fast = max(small), max(large)
+    regeneration = (slow - fast) / math.log(10)
+    if regeneration <= 0:
+        raise BlockRunError(f"the comparator decides 1 mV ({slow:.3g} s) no slower than 10 mV ({fast:.3g} s)")
+    return slow, regeneration
+
+
+# amplifier settling into the fine array
+
+SETTLING_STEP = 0.01
+
+
+def amplifier_into_fine_array(difference, reset_top_lines):
+    """The core's amplifier driven differentially around vcmt, its comparator idle, loaded by fine_dac as in the
+    transfer clock (follow on, the clock-7 code)."""
+    lines = [
+        *supplies(), *bias(),
+        f"vdiff input_diff 0 {difference}",
+        f"binp inp_source 0 v = {AMP_COMMON_MODE} + v(input_diff)/2",
+        f"binn inn_source 0 v = {AMP_COMMON_MODE} - v(input_diff)/2",
+        "rinp inp_source inp 100",
+        "rinn inn_source inn 100",
+        *reset_top_lines,
+        *fixed_line("follow", True),
+    ]
+    for bit in FINE_BITS:
+        lines += fixed_line(bit, CLOCK7_CODE.get(bit, 0))
+    lines += [
+        *idle_comparator("inp inn outp outn ibias"),
+        "xfine outp outn vrefp vrefn vcmt follow reset_top " + " ".join(FINE_BITS) + " topp topn vdd 0 fine_dac",
+        "xwire_ampp outp 0 cparasitic c=15f",
+        "xwire_ampn outn 0 cparasitic c=15f",
+        "xwire_finep topp 0 cparasitic c=10f",
+        "xwire_finen topn 0 cparasitic c=10f",
+        *COMPARATOR_LOAD,
+    ]
+    return lines
+
+
+def amp_settling(setting, output_common_mode):
+    """Effective time constant of the amplifier loaded by fine_dac, from a 10 mV step read after 10.4 ns."""
+    step_time = 5e-9
+    read_after = 10.4e-9
+    difference = pwl([(0, "0"), (step_time, "0"), (step_time + EDGE, f"{SETTLING_STEP}")])
+    lines = amplifier_into_fine_array(difference, fixed_line("reset_top", True))
+    lines += [
+        ".control",
+        "save v(outp) v(outn)",
+        "tran 20p 80n 0 0.5n",
+        "let output_difference = v(outp) - v(outn)",
+        f"meas tran before find output_difference at={step_time:.6g}",
+        f"meas tran early find output_difference at={step_time + EDGE / 2 + read_after:.6g}",
+        "meas tran final find output_difference at=79n",
+        ".endc",
+    ]
+    text = run_deck(setting, "amp_settling", "\n".join(lines))
+    figures = read_figures(text, ["before", "early", "final"])
+    return settling_time_constant(figures["before"], figures["early"], figures["final"], read_after)
+
+
+def settling_time_constant(before, early, final, elapsed):
+    swing = final - before
+    left = (final - early) / swing if swing else float("nan")
+    if not math.isfinite(left) or not 0 < left < 1:
+        raise BlockRunError(f"the amplifier step leaves {left!r} of itself after {elapsed:.3g} s")
+    return elapsed / math.log(1 / left)
+
+
+# noise from .noise
+
+NOISE_LOW, NOISE_HIGH = 1e3, 10e9
+
+
+COMPARATOR_SCHEMATIC = Path(__file__).resolve().parents[1] / "build" / "cells" / "comparator.spice"
+
+
+def comparator_front_end():
+    """The comparator's tail and input pair (XM0, XM1, XM2) as its schematic sizes them: {name: parameters}."""
+    if not COMPARATOR_SCHEMATIC.is_file():
+        raise BlockRunError(f"no such file: {COMPARATOR_SCHEMATIC}; run make cells")
+    found = {}
+    for line in COMPARATOR_SCHEMATIC.read_text().splitlines():
+        words = line.split()
+        if len(words) > 6 and words[0] in ("XM0", "XM1", "XM2") and words[5] == "sg13_lv_nmos":
+            found[words[0]] = " ".join(words[6:])
+    if sorted(found) != ["XM0", "XM1", "XM2"]:
+        raise BlockRunError(f"{COMPARATOR_SCHEMATIC} no longer has the tail XM0 and the pair XM1, XM2 as NMOS")
+    return found
+
+
+def noise_figures(setting, comparator_bandwidth, comparator_common_mode):
+    """(rms at the amplifier output with fine_dac as load, rms at the comparator input over its bandwidth).
+
+    A clocked latch has no DC point that looks like the start of a decision, and with mismatch its balanced
+    point can sit anywhere near its trip point, so .noise there gives nothing steady. The comparator's figure
+    is therefore that of its front end alone: the tail gated on and the input pair, sized as in the schematic
+    and with its own mismatch, drains held at vdd as they are when a decision starts. The drain currents are
+    read through noiseless current-controlled sources."""
+    front_end = comparator_front_end()
+    lines = amplifier_into_fine_array("0 ac 1", fixed_line("reset_top", True))
+    lines += [
+        "vcomparator comparator_diff 0 0 ac 1",
+        f"bcomparator_p comparator_p 0 v = {comparator_common_mode:.6g} + v(comparator_diff)/2",
+        f"bcomparator_n comparator_n 0 v = {comparator_common_mode:.6g} - v(comparator_diff)/2",
+        f"xfront_tail front_tail vdd 0 0 sg13_lv_nmos {front_end['XM0']}",
+        f"xfront_p front_drain_p comparator_p front_tail 0 sg13_lv_nmos {front_end['XM1']}",
+        f"xfront_n front_drain_n comparator_n front_tail 0 sg13_lv_nmos {front_end['XM2']}",
+        "vfront_p vdd front_drain_p 0",
+        "vfront_n vdd front_drain_n 0",
+        "hfront_p front_out_p 0 vfront_p 1k",
+        "hfront_n front_out_n 0 vfront_n 1k",
+        ".control",
+        f"noise v(outp, outn) vdiff dec 20 {NOISE_LOW:g} {NOISE_HIGH:g}",
+        "setplot noise2",
+        "print onoise_total",
+        f"noise v(front_out_p, front_out_n) vcomparator dec 20 {NOISE_LOW:g} {NOISE_HIGH:g}",
+        "setplot noise3",
+        "wrdata comparator_noise.dat inoise_spectrum",
+        ".endc",
+    ]
+    text = run_deck(setting, "noise", "\n".join(lines))
+    amplifier = read_figures(text, ["onoise_total"])["onoise_total"]
+    frequency, density = read_table(setting.folder / "comparator_noise.dat", 1)
+    comparator = math.sqrt(integrate_below(frequency, [value ** 2 for value in density], comparator_bandwidth))
+    if not amplifier > 0 or not comparator > 0:
+        raise BlockRunError(f"noise reads {amplifier} V at the amplifier and {comparator} V at the comparator")
+    return amplifier, comparator
+
+
+def integrate_below(frequency, power, limit):
+    """Trapezoidal integral of a density over frequency up to limit, which must lie inside the sweep."""
+    if not frequency[0] < limit <= frequency[-1]:
+        raise BlockRunError(f"the noise sweep ({frequency[0]:g} to {frequency[-1]:g} Hz) does not reach {limit:g} Hz")
+    total = 0.0
+    for index in range(1, len(frequency)):
+        low, high = frequency[index - 1], frequency[index]
+        if low >= limit:
+            break
+        top = min(high, limit)
+        value = power[index - 1] + (power[index] - power[index - 1]) * (top - low) / (high - low)
+        total += (power[index - 1] + value) / 2 * (top - low)
+    return total
+
+
+# everything the model takes
+
+BOLTZMANN = 1.380649e-23
+COARSE_SAMPLING_CAP = 1.6e-12
+
+
+@dataclass(frozen=True)
+class ModelFigures:
+    curve: AmpCurve
+    sampler: SamplerFigures
+    fine: FineArray
+    fine_common_mode: tuple
+    comparator_offset: float
+    timing: dict
+    tau: float
+    noise_amplifier: float
+    noise_comparator: float
+    noise_sampled: float
+    temperature: float
+
+
+def characterise(setting, periods=(PERIOD,)):
     """Every block run the model needs, in order, each feeding the next its operating point."""
     curve = amp_curve(setting)
-    k, dac_errors = sampler_levels(setting)
+    sampler = sampler_levels(setting)
     array, common = fine_steps(setting, curve.output_common_mode)
-    offset = comparator_offset(setting, (common[0] + common[1]) / 2)
-    return Model(curve.u, curve.a, k, dac_errors, array, offset), curve, common
+    middle = (common[0] + common[1]) / 2
+    offset = comparator_offset(setting, middle)
+    timing = {period: comparator_timing(setting, middle, offset, period) for period in periods}
+    tau = amp_settling(setting, curve.output_common_mode)
+    noise_amplifier, noise_comparator = noise_figures(setting, 1 / (2 * max(decide for decide, _ in timing.values())), middle)
+    temperature = setting.temperature
+    noise_sampled = math.sqrt(2 * BOLTZMANN * (273.15 + temperature) / COARSE_SAMPLING_CAP)
+    return ModelFigures(curve, sampler, array, common, offset, timing, tau, noise_amplifier, noise_comparator,
+                        noise_sampled, temperature)
+
+
+def equations_model(figures):
+    """The block figures as the calibration equations take them."""
+    errors = {code: error for code, error in enumerate(figures.sampler.level_errors)}
+    return Model(figures.curve.u, figures.curve.a, figures.sampler.k, errors, figures.fine, figures.comparator_offset)
 
 
 # residue_amp at the fine sample, loaded by fine_dac
-
-CLOCK7_CODE = {"bit2": 1, "offset8": 1, "slope6": 1}
 
 
 def amp_at_fine_sample(setting, points, coarse_step):
@@ -435,26 +709,8 @@ def amp_at_fine_sample(setting, points, coarse_step):
 
     # top plates reset in each point's clock and released at its end, as in clock 7
     reset_top = [1] * lead + [0, 1] * len(points)
-    lines = [
-        *supplies(), *bias(),
-        f"vdiff input_diff 0 {pwl(difference)}",
-        f"binp inp_source 0 v = {AMP_COMMON_MODE} + v(input_diff)/2",
-        f"binn inn_source 0 v = {AMP_COMMON_MODE} - v(input_diff)/2",
-        "rinp inp_source inp 100",
-        "rinn inn_source inn 100",
-        *logic_line("reset_top", reset_top),
-        *fixed_line("follow", True),
-    ]
-    for bit in FINE_BITS:
-        lines += fixed_line(bit, CLOCK7_CODE.get(bit, 0))
+    lines = amplifier_into_fine_array(pwl(difference), logic_line("reset_top", reset_top))
     lines += [
-        *idle_comparator("inp inn outp outn ibias"),
-        "xfine outp outn vrefp vrefn vcmt follow reset_top " + " ".join(FINE_BITS) + " topp topn vdd 0 fine_dac",
-        "xwire_ampp outp 0 cparasitic c=15f",
-        "xwire_ampn outn 0 cparasitic c=15f",
-        "xwire_finep topp 0 cparasitic c=10f",
-        "xwire_finen topn 0 cparasitic c=10f",
-        *COMPARATOR_LOAD,
         ".control",
         "save v(outp) v(outn)",
         f"tran 50p {clocks * PERIOD:.6g} 0 200p",

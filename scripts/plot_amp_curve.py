@@ -1,6 +1,6 @@
 """Plot of the residue amplifier's transfer curve at the three corners (doc/figures/amp_curve.png).
 
-Runs the amp_curve block bench at each corner through signoff and plots the DC sweeps it writes.
+Runs the amp_curve block bench at each corner through signoff, on the extracted core, and plots the DC sweeps it writes.
 """
 
 import subprocess
@@ -36,7 +36,7 @@ def main():
     for axes in (curve, error):
         axes.grid(True, alpha=0.3)
         axes.legend(fontsize=8)
-    figure.text(0.01, 0.01, "Schematic, DC sweep of bench amp_curve, outputs loaded with 0.8 pF", fontsize=7)
+    figure.text(0.01, 0.01, "Extracted core, DC sweep of bench amp_curve, outputs loaded with 0.8 pF", fontsize=7)
     figure.tight_layout()
     out = ROOT / "doc/figures/amp_curve.png"
     figure.savefig(out, dpi=90)

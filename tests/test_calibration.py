@@ -176,7 +176,18 @@ def test_ramp_threshold_both_directions():
     with pytest.raises(BlockRunError):
         ramp_threshold(levels, [False] * 5)
     with pytest.raises(BlockRunError):
-        ramp_threshold(levels, [False, True, False, True, True])
+        ramp_threshold(levels, [True] * 5)
+
+
+def test_ramp_threshold_counts_a_flip_at_the_threshold():
+    levels = [index * 1e-4 for index in range(10)]
+    # one flip back beside the change: four low decisions put the threshold at 0.35 mV
+    assert ramp_threshold(levels, [False, False, False, True, False, True, True, True, True, True]) == pytest.approx(3.5e-4)
+    assert ramp_threshold(levels[::-1], [True] * 5 + [False, True] + [False] * 3) == pytest.approx(3.5e-4)
+    with pytest.raises(BlockRunError):
+        ramp_threshold(levels, [False, True] + [False] * 4 + [True] * 4)
+    with pytest.raises(BlockRunError):
+        ramp_threshold(levels[:5] + [1.0] + levels[6:], [False] * 5 + [True] * 5)
 
 
 def test_figures_must_be_there_and_finite():

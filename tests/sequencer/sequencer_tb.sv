@@ -1,9 +1,11 @@
-// Self-checking testbench of the sequencer
+// Self-checking testbench of the sequencer on the real-number model of the analog path
 `timescale 1ns/1ps
 
 module sequencer_tb;
 
     localparam real PERIOD = 31.25;
+    localparam real LSB = 1.6 / 1024.0;
+    localparam longint unsigned SEED = 1;
     localparam int CONVERT = 0;
     localparam int CAL_OFFSET = 1;
     localparam int CAL_SLOPE = 2;
@@ -16,8 +18,12 @@ module sequencer_tb;
         T_OFFSET_TABLE,
         T_SLOPE_TABLE,
         T_CAL_ORDER,
+        T_BEFORE_CAL,
+        T_CAL_AFTER,
         T_RAMP_MONOTONIC,
         T_RAMP_ACCURACY,
+        T_WIDE_MONOTONIC,
+        T_WIDE_ACCURACY,
         T_NO_RAIL,
         T_RAIL_HIGH,
         T_RAIL_LOW,
@@ -57,9 +63,43 @@ module sequencer_tb;
 
     sequencer dut (.*);
 
-    analog_standin analog (
-        .clk, .track, .follow, .centre, .coarse, .seg, .fine_bit, .offset, .slope, .decision
+    real vin = 0.0;
+    real vin_slope = 0.0;
+
+    analog_model analog (
+        .clk, .vin, .vin_slope, .track, .hold_top, .follow, .reset_top, .centre, .coarse, .seg, .fine_bit,
+        .offset, .slope, .decision
     );
+
+    // input level in LSB
+    task automatic set_input(input real level);
+        vin = (level - 512.0) * LSB;
+        vin_slope = 0.0;
+    endtask
+
+    // model figures that the rail cases change
+    real f0_nominal;
+    real amp_nominal [1024];
+
+    task automatic save_model();
+        f0_nominal = analog.f0;
+        for (int i = 0; i < analog.amp_points; i++)
+            amp_nominal[i] = analog.amp_a[i];
+    endtask
+
+    task automatic restore_model();
+        analog.f0 = f0_nominal;
+        for (int i = 0; i < analog.amp_points; i++)
+            analog.amp_a[i] = amp_nominal[i];
+    endtask
+
+    // amplifier gain scaled about its output at zero input
+    task automatic scale_amplifier(input real factor);
+        real centre_level;
+        centre_level = analog.amplifier(0.0);
+        for (int i = 0; i < analog.amp_points; i++)
+            analog.amp_a[i] = centre_level + factor * (amp_nominal[i] - centre_level);
+    endtask
 
     // expected register contents
     int         offset_reg [8];
@@ -67,8 +107,9 @@ module sequencer_tb;
     logic [7:0] mask_reg;
     int         served [24];
     int         served_count;
+    int         last_coarse;
 
-    task automatic reset_model();
+    task automatic reset_expected();
         for (int s = 0; s < 8; s++) begin
             offset_reg[s] = 256;
             slope_reg[s]  = 0;
@@ -82,10 +123,10 @@ module sequencer_tb;
         failures[test]++;
         if (failures[test] <= PRINT_LIMIT) begin
             if (clock_n < 0)
-                $display("FAIL %s: idle clock, %s expected %s seen %s (t = %0.3f ns)",
+                $display("  mismatch in %s: idle clock, %s expected %s seen %s (t = %0.3f ns)",
                          test_name[test], signal, expected, seen, $realtime);
             else
-                $display("FAIL %s: clock %0d, %s expected %s seen %s (t = %0.3f ns)",
+                $display("  mismatch in %s: clock %0d, %s expected %s seen %s (t = %0.3f ns)",
                          test_name[test], clock_n, signal, expected, seen, $realtime);
         end
     endtask
@@ -164,8 +205,10 @@ module sequencer_tb;
                 trial = 8;
                 step  = kind == CONVERT ? 8 : 0;
             end
-            if (n == 7 && kind == CONVERT)
+            if (n == 7 && kind == CONVERT) begin
                 c = trial;
+                last_coarse = c;
+            end
             if (n == 8) begin
                 trial = kind == CONVERT ? 4 : kind == CAL_OFFSET ? 256 : 32;
                 step  = trial;
@@ -265,7 +308,7 @@ module sequencer_tb;
     // A conversion from idle, or (first = 0) the next one of a running series.
     task automatic conversion(input test_t test, input real x, input bit first, input bit keep_start,
                               output int code_seen);
-        analog.x = x;
+        set_input(x);
         if (first) begin
             mode  = 1'b0;
             start = 1'b1;
@@ -306,7 +349,7 @@ module sequencer_tb;
                 served_count++;
                 kind    = frames < 8 ? CAL_OFFSET : CAL_SLOPE;
                 segment = kind == CAL_OFFSET ? point : point - 1;
-                analog.x = 512.0 + 8.0 * point;
+                set_input(512.0 + 8.0 * point);
 
                 // start is raised only once the new endpoint is in place
                 start = 1'b0;
@@ -390,13 +433,11 @@ module sequencer_tb;
     end
 
     task automatic finish_run();
-        int passed, failed;
+        int failed;
 
-        passed = 0;
         failed = 0;
         for (int t = 0; t < T_COUNT; t++) begin
             if (failures[t] == 0) begin
-                passed++;
                 $display("PASS %s", test_name[t]);
             end else begin
                 failed++;
@@ -408,30 +449,32 @@ module sequencer_tb;
             $display("FAIL watchdog: the run did not complete");
         end
 
-        $display("%0d passed, %0d failed", passed, failed);
-        if (failed == 0)
-            $display("SEQUENCER PASS");
-        else
-            $display("SEQUENCER FAIL");
+        $display("failures = %0d", failed);
         $finish;
     endtask
 
     initial begin
-        #(2.0e6);
+        #(3.0e6);
         finish_run();
     end
 
     initial begin
-        int code_seen, previous, error, worst;
+        int code_seen, previous, error, worst, expected_coarse;
+        int first_offsets [8], first_slopes [8];
         real x;
+        string parameters;
 
         test_name[T_IDLE]           = "idle and reset values";
         test_name[T_CONVERT_TABLE]  = "conversion frame table";
         test_name[T_OFFSET_TABLE]   = "offset frame table";
         test_name[T_SLOPE_TABLE]    = "slope frame table";
         test_name[T_CAL_ORDER]      = "calibration handshake and order";
+        test_name[T_BEFORE_CAL]     = "conversions before calibration";
+        test_name[T_CAL_AFTER]      = "calibration after conversions";
         test_name[T_RAMP_MONOTONIC] = "calibrated ramp never falls";
         test_name[T_RAMP_ACCURACY]  = "calibrated ramp within 1.5 LSB";
+        test_name[T_WIDE_MONOTONIC] = "full-scale ramp never falls";
+        test_name[T_WIDE_ACCURACY]  = "full-scale ramp within 1.5 LSB";
         test_name[T_NO_RAIL]        = "calibrated trims off the rails";
         test_name[T_RAIL_HIGH]      = "offset search to the upper rail";
         test_name[T_RAIL_LOW]       = "offset search to the lower rail";
@@ -443,7 +486,16 @@ module sequencer_tb;
         test_name[T_UNKNOWN]        = "no unknown outputs";
         for (int t = 0; t < T_COUNT; t++)
             failures[t] = 0;
-        reset_model();
+        reset_expected();
+
+        // typical-corner figures, noise off
+        if (!$value$plusargs("parameters=%s", parameters)) begin
+            $display("FAIL setup: no +parameters");
+            $fatal(1);
+        end
+        analog.load(parameters, SEED, 1'b0);
+        analog.set_period(PERIOD * 1.0e-9);
+        save_model();
 
         // power-on reset, released in the middle of a clock
         #2 rst_n = 1'b0;
@@ -462,7 +514,21 @@ module sequencer_tb;
         conversion(T_CONVERT_TABLE, 700.3, 1'b1, 1'b0, code_seen);
         conversion(T_CONVERT_TABLE, 100.0, 1'b1, 1'b0, code_seen);
 
-        // nominal calibration
+        // The coarse search needs no trim. With the trims at mid-range the typical corner stays within one
+        // segment (8 LSB) of the input.
+        for (int i = 0; i <= 454; i++) begin
+            x = 0.3 + 2.25 * i;
+            conversion(T_BEFORE_CAL, x, i == 0, i < 454, code_seen);
+            expected_coarse = $rtoi($floor(x / 64.0));
+            if (x - 64.0 * expected_coarse >= 1.0 && x - 64.0 * expected_coarse <= 63.0)
+                expect_equal(T_BEFORE_CAL, 7, $sformatf("coarse code at x = %0.2f", x), expected_coarse, last_coarse);
+            error = code_seen - $rtoi($floor(x));
+            if (error > 8 || error < -8)
+                report(T_BEFORE_CAL, 15, $sformatf("code at x = %0.2f", x), $sformatf("%0d +- 8", $rtoi($floor(x))),
+                       $sformatf("%0d", code_seen));
+        end
+
+        // nominal calibration, after the conversions above
         calibrate(T_NO_RAIL);
         check_order(T_CAL_ORDER);
         mid_clock();
@@ -475,6 +541,8 @@ module sequencer_tb;
             if (slope_reg[s] == -32 || slope_reg[s] == 31)
                 report(T_NO_RAIL, -1, $sformatf("slope register %0d", s), "off the rail",
                        $sformatf("%0d", slope_reg[s]));
+            first_offsets[s] = offset_reg[s];
+            first_slopes[s]  = slope_reg[s];
         end
         $display("offset registers: %0d %0d %0d %0d %0d %0d %0d %0d", offset_reg[0], offset_reg[1], offset_reg[2],
                  offset_reg[3], offset_reg[4], offset_reg[5], offset_reg[6], offset_reg[7]);
@@ -501,6 +569,25 @@ module sequencer_tb;
         end
         $display("ramp 512 to 575 LSB: last code %0d, worst error %0d LSB", previous, worst);
 
+        // ramp over the whole range, back to back
+        previous = -1;
+        worst = 0;
+        for (int i = 0; i <= 2047; i++) begin
+            x = 0.5 * i;
+            conversion(T_CONVERT_TABLE, x, i == 0, i < 2047, code_seen);
+            if (code_seen < previous)
+                report(T_WIDE_MONOTONIC, 15, $sformatf("code at x = %0.2f", x), $sformatf(">= %0d", previous),
+                       $sformatf("%0d", code_seen));
+            error = code_seen - $rtoi($floor(x));
+            if (error > 1 || error < -1)
+                report(T_WIDE_ACCURACY, 15, $sformatf("code at x = %0.2f", x),
+                       $sformatf("%0d +- 1.5", $rtoi($floor(x))), $sformatf("%0d", code_seen));
+            if (error > worst || -error > worst)
+                worst = error < 0 ? -error : error;
+            previous = code_seen;
+        end
+        $display("ramp 0 to 1023.5 LSB: last code %0d, worst error %0d LSB", previous, worst);
+
         // beyond full scale
         conversion(T_CONVERT_TABLE, -0.5, 1'b1, 1'b0, code_seen);
         expect_equal(T_FULL_SCALE, 15, "code at x = -0.5", 0, code_seen);
@@ -515,36 +602,38 @@ module sequencer_tb;
         conversion(T_CONVERT_TABLE, 1100.0, 1'b1, 1'b0, code_seen);
         expect_equal(T_FULL_SCALE, 15, "code at x = 1100", 1023, code_seen);
 
-        // A fine offset of 50 LSB puts every segment start beyond the 32 LSB reach of the trim.
-        analog.fine_offset = 200.0;
+        // Moving the fine array by 0.32 V (about 50 LSB) puts every segment start beyond the 32 LSB reach of
+        // the offset trim.
+        analog.f0 = f0_nominal + 0.32;
         calibrate(T_RAIL_HIGH);
         mid_clock();
         expect_equal(T_RAIL_HIGH, 17, "offset register 0", 511, offset_reg[0]);
         expect_equal(T_RAIL_HIGH, -1, "rail", 1, rail);
         next_clock();
 
-        analog.fine_offset = -200.0;
+        analog.f0 = f0_nominal - 0.32;
         calibrate(T_RAIL_LOW);
         mid_clock();
         expect_equal(T_RAIL_LOW, 17, "offset register 0", 0, offset_reg[0]);
         expect_equal(T_RAIL_LOW, -1, "rail", 1, rail);
         next_clock();
 
-        // A gain of 6.5 needs more slope trim in the middle segments than the 4 LSB range holds.
-        analog.fine_offset = 0.0;
-        analog.gain = 6.5;
+        // Residue gain 1.9 times the typical one needs more slope trim than the 4 LSB range holds, while the
+        // offsets stay within reach.
+        restore_model();
+        scale_amplifier(1.9);
         calibrate(T_RAIL_SLOPE);
         mid_clock();
         expect_equal(T_RAIL_SLOPE, -1, "rail", 1, rail);
-        $display("slope registers at a gain of 6.5: %0d %0d %0d %0d %0d %0d %0d %0d", slope_reg[0], slope_reg[1],
-                 slope_reg[2], slope_reg[3], slope_reg[4], slope_reg[5], slope_reg[6], slope_reg[7]);
+        $display("slope registers at 1.9 times the residue gain: %0d %0d %0d %0d %0d %0d %0d %0d", slope_reg[0],
+                 slope_reg[1], slope_reg[2], slope_reg[3], slope_reg[4], slope_reg[5], slope_reg[6], slope_reg[7]);
         expect_equal(T_RAIL_SLOPE, 14, "slope register 3", 31, slope_reg[3]);
         for (int s = 0; s < 8; s++)
             if (offset_reg[s] == 0 || offset_reg[s] == 511)
                 report(T_RAIL_SLOPE, -1, $sformatf("offset register %0d", s), "off the rail",
                        $sformatf("%0d", offset_reg[s]));
         next_clock();
-        analog.gain = 4.4;
+        restore_model();
 
         // a new calibration clears the flag
         calibrate(T_NO_RAIL);
@@ -553,7 +642,7 @@ module sequencer_tb;
         next_clock();
 
         // reset in clock 9 of a conversion
-        analog.x = 600.2;
+        set_input(600.2);
         mode  = 1'b0;
         start = 1'b1;
         next_clock();
@@ -564,7 +653,7 @@ module sequencer_tb;
         end
         mid_clock();
         rst_n = 1'b0;
-        reset_model();
+        reset_expected();
         mid_clock();
         check_idle(T_RESET, -1, 1'b1);
         rst_n = 1'b1;
@@ -576,7 +665,7 @@ module sequencer_tb;
         conversion(T_RESET, 600.2, 1'b1, 1'b0, code_seen);
 
         // reset in clock 12 of the first offset frame
-        analog.x = 512.0;
+        set_input(512.0);
         mode  = 1'b1;
         start = 1'b1;
         next_clock();
@@ -593,7 +682,7 @@ module sequencer_tb;
         end
         mid_clock();
         rst_n = 1'b0;
-        reset_model();
+        reset_expected();
         mid_clock();
         check_idle(T_RESET, -1, 1'b1);
         rst_n = 1'b1;
@@ -601,6 +690,18 @@ module sequencer_tb;
         repeat (2) begin
             mid_clock();
             check_idle(T_RESET, -1, 1'b1);
+        end
+        next_clock();
+
+        // Calibrated straight from reset, the trims must match those of the calibration that followed the
+        // conversions, because the model runs without noise.
+        calibrate(T_NO_RAIL);
+        mid_clock();
+        for (int s = 0; s < 8; s++) begin
+            expect_equal(T_CAL_AFTER, 17, $sformatf("offset register %0d against the first calibration", s),
+                         offset_reg[s], first_offsets[s]);
+            expect_equal(T_CAL_AFTER, 14, $sformatf("slope register %0d against the first calibration", s),
+                         slope_reg[s], first_slopes[s]);
         end
         next_clock();
 

@@ -1,0 +1,129 @@
+"""model_linearity: block runs of the corner and sample, the sequencer's calibration on the model, code density."""
+
+import dataclasses
+import json
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from hawsegsar.blockruns import BlockRunError, characterise, setting_from_environment  # noqa: E402
+from hawsegsar.linearity import code_density_transitions, linearity  # noqa: E402
+from hawsegsar.measure import MeasurementError  # noqa: E402
+from hawsegsar.model import CLOCK_2MSPS, build, parameter_text, run  # noqa: E402
+
+# The scan runs past both ends of the range. Within 1 LSB of every segment boundary (and so of every coarse
+# transition, each of which is also one) the step is 1/32 LSB, elsewhere 1/8 LSB. With the trims at zero the
+# gain is off by up to about 40 LSB, so that scan runs further.
+SPAN = (-12.0, 1036.0)
+BEFORE_SPAN = (-48.0, 1072.0)
+DENSE_STEP, SPARSE_STEP = 1 / 32, 1 / 8
+BEFORE_STEP = 1 / 4
+
+
+def scan_levels(dense=DENSE_STEP, sparse=SPARSE_STEP, span=SPAN):
+    levels, level = [], span[0]
+    while level < span[1]:
+        levels.append(level)
+        distance = abs(level - 8 * round(level / 8))
+        level += dense if distance < 1.0 else sparse
+    return levels
+
+
+DIRECTED = Path(__file__).resolve().parents[1] / "tests" / "cases" / "directed_offsets.json"
+DIRECTED_CORNERS = ("ss_cold", "ff_hot")
+
+
+def figures_of(levels, codes):
+    return linearity(code_density_transitions(levels, codes))
+
+
+def segment_errors(found):
+    """(largest INL at a segment start, largest INL change across a segment), from transitions 8, 16, ... 1016."""
+    starts = {code: found.inl[code - 1] for code in range(8, 1017, 8)}
+    start_error = max(abs(value) for value in starts.values())
+    gain_error = max(abs(starts[code + 8] - starts[code]) for code in range(8, 1009, 8))
+    return start_error, gain_error
+
+
+def directed_cases(image, setting, figures, seed):
+    """Calibration and a coarser scan with both offsets forced to 3 sigma of one sign, then the other."""
+    cases = json.loads(DIRECTED.read_text())["cases"]
+    if not cases:
+        raise MeasurementError(f"{DIRECTED} lists no case")
+    levels = scan_levels(BEFORE_STEP, BEFORE_STEP)
+    results = []
+    for number, case in enumerate(cases):
+        shift = float(case["amp_output_offset_v"])
+        curve = dataclasses.replace(figures.curve, a=[value + shift for value in figures.curve.a])
+        forced = dataclasses.replace(figures, curve=curve)
+        parameters = parameter_text(forced, CLOCK_2MSPS,
+                                    {"comparator_offset": figures.comparator_offset + float(case["comparator_offset_v"])})
+        result = run(image, setting.folder, f"directed_{number}", parameters, CLOCK_2MSPS, seed + 2000 + number,
+                     levels=levels)
+        found = figures_of(levels, result.codes)
+        coarse_missing = [code for code in found.missing_codes if min(code % 64, 64 - code % 64) <= 1]
+        results.append((case["name"], found, result.calibration, coarse_missing))
+    return results
+
+
+def main():
+    setting = setting_from_environment(minutes=30)
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+
+    figures = characterise(setting)
+    parameters = parameter_text(figures, CLOCK_2MSPS)
+    image = build(setting.folder)
+
+    # trims at zero, then the sequencer's own calibration against the endpoint inputs
+    coarse_levels = scan_levels(BEFORE_STEP, BEFORE_STEP, BEFORE_SPAN)
+    before = run(image, setting.folder, "before", parameters, CLOCK_2MSPS, seed, calibrate=False, levels=coarse_levels)
+    levels = scan_levels()
+    after = run(image, setting.folder, "after", parameters, CLOCK_2MSPS, seed + 1000, calibrate=True, levels=levels)
+    uncalibrated = figures_of(coarse_levels, before.codes)
+    calibrated = figures_of(levels, after.codes)
+    for name, found in (("linearity.dat", calibrated), ("linearity_before.dat", uncalibrated)):
+        (setting.folder / name).write_text("".join(
+            f"{code} {inl:.5f} {dnl:.5f}\n" for code, inl, dnl in zip(range(1, 1023), found.inl, found.dnl)))
+
+    # INL against the end-point line; offset read at mid-scale, the transition into code 512 (differential zero)
+    print(f"inl_lsb = {abs(calibrated.inl_max_lsb):.4f}")
+    print(f"dnl_min_lsb = {calibrated.dnl_min_lsb:.4f}")
+    print(f"dnl_max_lsb = {calibrated.dnl_max_lsb:.4f}")
+    print(f"offset_lsb = {calibrated.offset_lsb:.4f}")
+    print(f"gain_error_lsb = {calibrated.gain_error_lsb:.4f}")
+    print(f"missing_codes = {len(calibrated.missing_codes)}")
+    print(f"inl_before_lsb = {abs(uncalibrated.inl_max_lsb):.4f}")
+    print(f"dnl_min_before_lsb = {uncalibrated.dnl_min_lsb:.4f}")
+    print(f"offset_before_lsb = {uncalibrated.offset_lsb:.4f}")
+    print(f"rail = {after.calibration.rail}")
+
+    # segment errors: before calibration they are what the trims took out, after it the INL left at the segments
+    start_error, gain_error = segment_errors(calibrated)
+    print(f"segment_offset_before_lsb = {max(abs(code - 256) for code in after.calibration.offsets) / 8:.3f}")
+    print(f"segment_gain_before_lsb = {max(abs(code) for code in after.calibration.slopes) / 8:.3f}")
+    print(f"segment_offset_after_lsb = {start_error:.4f}")
+    print(f"segment_gain_after_lsb = {gain_error:.4f}")
+    if setting.corner in DIRECTED_CORNERS:
+        directed = directed_cases(image, setting, figures, seed)
+        print(f"directed_inl_lsb = {max(abs(found.inl_max_lsb) for _, found, _, _ in directed):.4f}")
+        print(f"directed_dnl_min_lsb = {min(found.dnl_min_lsb for _, found, _, _ in directed):.4f}")
+        print(f"directed_rail = {max(calibration.rail for _, _, calibration, _ in directed)}")
+        print(f"directed_coarse_missing_codes = {sum(len(missing) for _, _, _, missing in directed)}")
+        for name, found, calibration, missing in directed:
+            print(f"directed case {name}: INL {found.inl_max_lsb:+.3f} LSB, DNL {found.dnl_min_lsb:+.3f} LSB, "
+                  f"offset codes {calibration.offsets}, rail {calibration.rail}, missing codes {found.missing_codes}")
+    print(f"conversions = {len(levels) + len(coarse_levels)}")
+    print(f"offset codes {after.calibration.offsets}, slope codes {after.calibration.slopes}")
+    print(f"k {figures.sampler.k:.4f}, alpha {figures.fine.alpha:.4f}, tau {figures.tau * 1e9:.3f} ns, "
+          f"comparator offset {figures.comparator_offset * 1e3:.3f} mV, aperture delay {figures.sampler.aperture_delay * 1e12:.1f} ps")
+    print("noise (estimated from .noise): amplifier output {:.3f} mV, comparator input {:.3f} mV, sampled kT/C {:.3f} mV"
+          .format(figures.noise_amplifier * 1e3, figures.noise_comparator * 1e3, figures.noise_sampled * 1e3))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BlockRunError, MeasurementError, OSError) as error:
+        print(f"model_linearity failed: {error}", file=sys.stderr)
+        sys.exit(1)

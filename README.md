@@ -19,20 +19,30 @@ conversion and for both calibration searches.
 
 ## Results
 
-The sampler and the fine array are simulated from their schematics (xschem netlists with junction areas and
-estimated wire loads). The core, the residue amplifier and the comparator drawn together, is simulated from
-its layout, extracted by Magic for capacitance. Every figure below is from ngspice with the kit's models, and
-the real-number model does not exist yet. The bench names are those of `signoff/hawsegsar.toml`, and
-`signoff sim signoff/hawsegsar.toml BENCH --corner C` repeats a run.
+Three kinds of figure appear below. Transistor figures are from ngspice with the kit's models: the sampler and
+the fine array from their schematics (xschem netlists with junction areas and estimated wire loads), and the
+core, the residue amplifier and the comparator drawn together, from its layout extracted by Magic for
+capacitance. Model figures are from the real-number SystemVerilog model (`model/analog_model.sv`), driven by
+the unchanged sequencer, whose every parameter comes from block runs of the same cells at the same corner and
+mismatch sample. The bench names are those of `signoff/hawsegsar.toml`, and
+`signoff sim signoff/hawsegsar.toml BENCH --corner C` repeats a run. The model rows, `segment7` and
+`amp_agreement` are from `signoff sim` runs of the nominal sample on 2026-12-21; the rest are from the CI run
+of `signoff run` on a clean clone of the previous revision, whose circuits are unchanged.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Segment-7 conversions after self-calibration, largest error | ±1.5 LSB | 0 LSB | 0 LSB | 0 LSB | `selfcal` |
+| INL after calibration, code density (model) | ±1.0 LSB | 0.39 LSB | 0.35 LSB | 0.38 LSB | `model_linearity` |
+| DNL after calibration, most negative (model) | ≥ -0.9 LSB | -0.38 LSB | -0.27 LSB | -0.50 LSB | `model_linearity` |
+| Offset after calibration, at mid-scale (model) | ±2 LSB | -0.11 LSB | -0.11 LSB | -0.11 LSB | `model_linearity` |
+| SNDR, -1 dBFS near Nyquist, 2 MS/s (model, noise from .noise) | ≥ 55 dB | 60.2 dB | 60.4 dB | 60.1 dB | `model_tone` |
+| SFDR, same tone (model, stretch) | ≥ 66 dB | 83.6 dB | 83.6 dB | 81.8 dB | `model_tone` |
+| SNDR at 3 MS/s (model, stretch) | ≥ 52 dB | 60.0 dB | 60.0 dB | 60.0 dB | `model_tone` |
+| Segment-7 conversions with the model's calibration codes | ±1.5 LSB | 1 LSB | | | `segment7` |
+| Model against the extracted core, amplifier output at the fine sample | ≤ 2 mV | 0.062 mV | 0.352 mV | 0.035 mV | `amp_agreement` (core) |
+| Segment-7 conversions after self-calibration | ±1.5 LSB | 0 LSB | 0 LSB | 0 LSB | `selfcal` |
 | The same at ff, 1.08 V, 85 °C | ±1.5 LSB | | | 1 LSB | `selfcal` |
 | The same with mismatch, two fixed-seed samples at ss_cold | ±1.5 LSB | | 1 LSB, 1 LSB | | `selfcal` |
 | Analog power at 2 MS/s (vdd, vrefp, vrefn, vcmt, ibias) | ≤ 0.7 mW | 0.361 mW | | | `power` |
-| Segment-7 conversions with codes from the Python calibration equations | ±1.5 LSB | 1 LSB | 0 LSB | 0 LSB | `segment7` |
-| Amplifier output at the fine sample against its DC curve, fine_dac as load | ≤ 0.2 mV (plan), 2 mV (row, against the model) | 0.067 mV | 0.403 mV | 0.036 mV | `amp_agreement` (core) |
 | Fine top plates' common mode at the fine-phase decisions | 0.6 to 0.8 V | 0.789 V | 0.837 V | 0.735 V | `selfcal` |
 | Residue amplifier gain at zero input | 3.1 to 5.5 | 4.11 | 4.94 | 3.48 | `amp_curve` |
 | Residue amplifier time constant, 0.8 pF load | ≤ 2.4 ns | 2.17 ns | 2.30 ns | 2.04 ns | `amp_step` |
@@ -50,10 +60,19 @@ the real-number model does not exist yet. The bench names are those of `signoff/
 | Coarse MSB step error with MIM mismatch, sigma of 30 samples | ≤ 0.22 LSB | 0.208 LSB | | | `coarse_levels` |
 | Largest coarse level error with MIM mismatch, mean + 3 sigma | ≤ 0.7 LSB | 0.55 LSB | | | `coarse_levels` |
 | Fine step error with MIM mismatch, worst of 10 samples | ≤ 0.5 LSB | 0.045 LSB | | | `fine_steps` |
+| Sequencer bench on the model, failing groups | 0 | 0 | | | `sequencer` |
+| Sequencer outputs unknown after reset, in Icarus | 0 | 0 | | | `sequencer` |
+| Sequencer after the stock OpenROAD flow at 48 MHz: setup / hold slack, slow and fast, 5 % derate | ≥ 0 ns | 2.63 / 0.13 ns | | | `flow` |
+| Routing DRC, antenna and unrouted nets | 0 | 0 | | | `flow` |
 
-All of these come from the CI run of `signoff run` on a clean clone (`.ci/run`). Every selfcal run calibrated every segment with no trim
-at a rail. The block runs at the crossings of the ranges (slow and cold, fast and hot at low supply, and the
-passives against the transistors) and the mismatch figures in full are in `doc/corners.rst`.
+The model rows also run ten fixed-seed mismatch samples at every corner in CI. Every selfcal run calibrated
+every segment with no trim at a rail. The block runs at the crossings of the ranges, the long sweep on
+transistors (full calibration, then every segment of three coarse codes, all 24 inputs at their ideal code)
+and the near-Nyquist comparison of the transistors with the model are in `doc/corners.rst`. The datasheet
+(`doc/datasheet.rst`) has every offset and error before and after calibration, the spectrum, power by source
+and area.
+
+![INL and DNL of the model at tt](doc/figures/model_inl_dnl.png)
 
 The core is 5299 µm² (about 59 by 89 µm). It passes the kit's KLayout DRC with no error and Magic and Netgen's
 LVS (`signoff run signoff/core.toml`). The amplifier (left) sits in a guard ring with its 1:10 tail mirror at
@@ -62,13 +81,10 @@ comparator (right) has its input pair as a common-centroid quad and its latch mi
 
 ![Layout of the core](doc/figures/core_layout.png)
 
-Open items are listed in `signoff/pending`, and `signoff run` prints them as open: the rows that need the
-real-number model (INL, DNL, offset, SNDR, SFDR, segment 7 with model codes and the model's agreement with the
-extracted core), the sequencer's OpenROAD flow and its bench around the model, the amplifier's output offset
-with mismatch at ss_cold, and the budgets that the crossings miss. A whole CI run (`.ci/run`, build, tests and
-`signoff run` on both configurations) took 2658 s of wall time on 8 cores. That is over the 30 minutes that CI
-aims at, and is listed. Each whole-converter run
-takes 20 to 28 minutes on the extracted core, and CI makes ten of them.
+Open items are listed in `signoff/pending`, and `signoff run` prints them as open: the amplifier's output offset
+with mismatch at ss_cold, the budgets that the crossings miss, the bootstrap devices' stress until the sampler
+is drawn, and CI's wall time. A whole CI run (`.ci/run`, build, tests and `signoff run` on both
+configurations) took CI_TIME of wall time on 8 cores, over the 30 minutes that CI aims at, and is listed.
 
 ## Use
 
@@ -78,13 +94,18 @@ d_cosim, Icarus Verilog 13 and `signoff` installed), from the repository's root:
     make selfcal       # builds the netlists, the core's layout and the sequencer, then calibrates and converts at tt
     .ci/run            # installs the Python packages, builds everything and runs `make test`
     make crossings     # outside CI: block benches at the crossings of the ranges, selfcal at two of them
+    make long-sweep    # outside CI: full calibration on transistors at tt, then every segment of three coarse codes
+    make near-nyquist  # outside CI: a near-Nyquist tone on transistors against the model
+    make flow          # the sequencer through the stock OpenROAD flow (also a CI bench)
+    make model-plots   # redraws the model's INL, DNL and spectrum plots
     make core-picture  # redraws doc/figures/core_layout.png from the layout
 
 `make test` is the test command. It runs the project's own tests (`pytest tests`) and then `signoff run` on
 every configuration in `signoff/`. Every ngspice run goes through signoff, whose start-up file sets one
-thread (`num_threads=1`). The benches use fixed inputs and no random sources, and mismatch runs use signoff's
-fixed seeds. The Python packages are pytest, matplotlib (the amplifier plot) and klayout (the EXTBlock step of
-the layout and its picture).
+thread (`num_threads=1`). The benches use fixed inputs and no random sources, mismatch runs use signoff's
+fixed seeds, and the model's noise draws are seeded from them. The Python packages are pytest, numpy (the
+measurements), matplotlib (the plots) and klayout (the EXTBlock step of the layout and its picture). The model
+runs in Icarus Verilog, and the flow uses OpenROAD-flow-scripts as installed under `$FLOW_HOME`.
 
 The project needs `signoff`, the machine's sign-off command, which judges every row of the specification. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. While rows stay in `signoff/pending` the verdict
@@ -98,8 +119,10 @@ is SIGNOFF OPEN.
 | `spice/hawsegsar.spice`, `spice/core.spice` | The converter's analog part and the core (residue amplifier and comparator), hand-written SPICE above the leaf cells |
 | `scripts/core_layout.tcl` | The core's layout, drawn by Magic from the kit's device generators (`make layout`) |
 | `rtl/sequencer.sv` | The sequencer (synthesisable SystemVerilog) |
+| `model/analog_model.sv` | The real-number model of the analog path, which the sequencer drives in the model's benches |
+| `scripts/flow/` | The sequencer's settings and constraints for the stock OpenROAD flow (`benches/flow.py` runs it) |
 | `benches/` | ngspice decks, their d_cosim wrappers and the scripts that drive or read them; `benches/mismatch` holds the mismatch decks and `benches/crossings.toml` the crossing corners |
-| `hawsegsar/` | Python measurements and calibration equations |
+| `hawsegsar/` | Python block runs, model runs, measurements (INL, DNL, spectrum) and calibration equations |
 | `tests/` | The project's tests; `tests/cases` holds inputs written here, `tests/fixtures` files taken from elsewhere |
 | `signoff/` | The signoff configurations (`hawsegsar.toml` for the converter, `core.toml` for the drawn core), the locked limits and the pending list |
 | `doc/` | Datasheet, design review, design notes and figures |
