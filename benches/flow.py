@@ -16,7 +16,7 @@ SDC = FLOW_DIR / "constraint.sdc"
 TIMING = FLOW_DIR / "timing.tcl"
 PLATFORM = "ihp-sg13g2"
 DESIGN = "sequencer"
-FLOW_MINUTES = 15
+FLOW_MINUTES = 35
 TIMING_MINUTES = 3
 
 
