@@ -52,7 +52,7 @@ $(BUILD)/cosim/power_top.vvp: $(COSIM_SOURCES)
 	@mkdir -p $(BUILD)/cosim
 	iverilog -g2012 -Pconverter_top.CALIBRATE=0 -Pconverter_top.CONVERSIONS=8 -o $@ $(COSIM_SOURCES)
 
-$(BUILD)/cosim/near_nyquist_top.vvp: $(COSIM_SOURCES)
+$(BUILD)/cosim/near_nyquist_top.vvp: $(COSIM_SOURCES) Makefile
 	@mkdir -p $(BUILD)/cosim
 	iverilog -g2012 -Pconverter_top.CALIBRATE=0 -Pconverter_top.CONVERSIONS=17 -Pconverter_top.CODES='"codes.hex"' -o $@ $(COSIM_SOURCES)
 

@@ -18,10 +18,11 @@ Three kinds of figure appear here, and each names its source. Transistor figures
 kit's models, with the sampler and the fine array from their schematics and the core (residue amplifier and
 comparator) from its extracted layout. Model figures come from the real-number SystemVerilog model
 (``model/analog_model.sv``) driven by the unchanged sequencer, whose every parameter is taken from block runs
-of the same cells at the same corner and mismatch sample. Layout figures come from the drawn core. Unless a
-table says otherwise, figures are from ``signoff sim signoff/hawsegsar.toml BENCH`` runs of the nominal sample
-at each corner, made on 2026-12-21 from the sources of this revision, and the transistor figures that were
-not rerun are from the previous CI run of ``signoff run`` on a clean clone.
+of the same cells at the same corner and mismatch sample. Layout figures come from the drawn core. The model's
+figures for the nominal sample are from ``signoff sim signoff/hawsegsar.toml BENCH --samples 0`` runs at each
+corner, made on 2026-12-21 from the sources of this revision. The mismatch figures, the tone figures and the
+transistor figures are from the CI run of ``signoff run`` on a clean clone of this revision, unless a table
+says otherwise.
 
 Pins
 ----
@@ -300,9 +301,45 @@ The worst trim they need, with the segment-0 start, is 11.6 of the 32 LSB range 
 (``offset_trim_need``).
 
 The segment errors before calibration are smallest at ss_cold because its gain times k, 4.94 times 0.833, is
-closest to the fine array's nominal gain of 4. With mismatch, three samples at ss_cold gave INL of 0.43 to
-0.62 LSB and DNL down to -0.78 LSB after calibration, the DNL at code 511, where the MSB transition's
-uncalibrated coarse levels meet. The CI rows run ten samples at every corner.
+closest to the fine array's nominal gain of 4.
+
+With mismatch, the CI run of ``signoff run`` (ten fixed-seed samples at each corner) gave these worst figures
+after calibration. The worst DNL falls at the MSB transition, code 511, where the uncalibrated coarse levels
+meet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, worst of 10 samples
+     - tt
+     - ss_cold
+     - ff_hot
+   * - INL (LSB)
+     - 0.80
+     - 0.62
+     - 0.82
+   * - DNL, most negative (LSB)
+     - -0.72
+     - -0.78
+     - -0.84
+   * - Offset at mid-scale (LSB)
+     - -0.55
+     - -0.55
+     - -0.55
+   * - INL left at a segment start (LSB)
+     - 0.69
+     - 0.56
+     - 0.71
+   * - INL with both offsets forced to 3 sigma, either sign (LSB)
+     -
+     - 0.75
+     - 1.00
+   * - DNL with both offsets forced to 3 sigma, most negative (LSB)
+     -
+     - -0.75
+     - -0.75
+
+No calibration ended at a rail, and the forced cases left no missing code next to a multiple of 64.
 
 Dynamic performance
 -------------------

@@ -194,3 +194,28 @@ reached codes 0 and 1023, and the code-density measurement rightly refused it. B
 1036 LSB. The comparator's decision-time run first counted latch crossings from the start of the run, which
 read a crossing before its clock edge whenever the latch came up high, so each delay is now taken from the
 first crossing after its own rising edge.
+
+Events in the model
+-------------------
+
+The first model sampled the input on every falling edge of track and released the top plates on every falling
+edge of reset_top. The sequencer's controls come from one combinational block that first sets its defaults,
+so Icarus sends a glitch down each of them whenever the block runs again, once a clock. The model then
+sampled a moving input anew in every clock, and a near-Nyquist tone gave 14.9 dB of SNDR with the last two
+fine bits set by the sign of the slope. DC scans hid it, because a held input samples to the same value. The
+model now takes its switch events 1 ps after each falling clock edge, by comparing the controls with their
+values one clock before, and the same tone gives 59.9 dB.
+
+At 48 MHz the model's bench toggled its clock every 10.4167 ns, which Icarus rounds to its 1 ps step, while the
+tone was set from the nominal period. The record then held 2007.06 cycles instead of 2007, and SNDR read
+18.7 dB at every corner. The tone is now set from the clock as it runs.
+
+Comparator staircases at ff_hot
+-------------------------------
+
+With mismatch at ff_hot one comparator flipped back once at 0.1 mV steps right at its threshold, and the
+staircase refused the run. The threshold is now counted as a code density (the first level less half a step,
+plus one step for each decision on the first side), which takes a flip within three steps of the change, and
+changes further apart still fail the run. One comparator staircase at ff_hot also stopped with "Timestep too
+small" at a 1 ns maximum step and passed at 0.5 ns and at 2 ns, so a block run that stops that way runs once
+more at half its maximum step.

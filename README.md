@@ -25,19 +25,19 @@ core, the residue amplifier and the comparator drawn together, from its layout e
 capacitance. Model figures are from the real-number SystemVerilog model (`model/analog_model.sv`), driven by
 the unchanged sequencer, whose every parameter comes from block runs of the same cells at the same corner and
 mismatch sample. The bench names are those of `signoff/hawsegsar.toml`, and
-`signoff sim signoff/hawsegsar.toml BENCH --corner C` repeats a run. The model rows, `segment7` and
-`amp_agreement` are from `signoff sim` runs of the nominal sample on 2026-12-21; the rest are from the CI run
-of `signoff run` on a clean clone of the previous revision, whose circuits are unchanged.
+`signoff sim signoff/hawsegsar.toml BENCH --corner C` repeats a run. Every figure is from the CI run of
+`signoff run` on a clean clone (`.ci/run`) of this revision. INL, DNL and offset are the worst of the ten
+fixed-seed mismatch samples that the rows run at each corner.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| INL after calibration, code density (model) | ±1.0 LSB | 0.39 LSB | 0.35 LSB | 0.38 LSB | `model_linearity` |
-| DNL after calibration, most negative (model) | ≥ -0.9 LSB | -0.38 LSB | -0.27 LSB | -0.50 LSB | `model_linearity` |
-| Offset after calibration, at mid-scale (model) | ±2 LSB | -0.11 LSB | -0.11 LSB | -0.11 LSB | `model_linearity` |
+| INL after calibration, code density, worst of 10 samples (model) | ±1.0 LSB | 0.80 LSB | 0.62 LSB | 0.82 LSB | `model_linearity` |
+| DNL after calibration, most negative of 10 samples (model) | ≥ -0.9 LSB | -0.72 LSB | -0.78 LSB | -0.84 LSB | `model_linearity` |
+| Offset after calibration at mid-scale, worst of 10 samples (model) | ±2 LSB | -0.55 LSB | -0.55 LSB | -0.55 LSB | `model_linearity` |
 | SNDR, -1 dBFS near Nyquist, 2 MS/s (model, noise from .noise) | ≥ 55 dB | 60.2 dB | 60.4 dB | 60.1 dB | `model_tone` |
-| SFDR, same tone (model, stretch) | ≥ 66 dB | 83.6 dB | 83.6 dB | 81.8 dB | `model_tone` |
-| SNDR at 3 MS/s (model, stretch) | ≥ 52 dB | 60.0 dB | 60.0 dB | 60.0 dB | `model_tone` |
-| Segment-7 conversions with the model's calibration codes | ±1.5 LSB | 1 LSB | | | `segment7` |
+| SFDR, same tone (model, stretch) | ≥ 66 dB | 83.6 dB | 83.5 dB | 81.8 dB | `model_tone` |
+| SNDR at 3 MS/s (model, stretch) | ≥ 52 dB | 60.1 dB | 60.0 dB | 60.0 dB | `model_tone` |
+| Segment-7 conversions with the model's calibration codes | ±1.5 LSB | 1 LSB | 0 LSB | 0 LSB | `segment7` |
 | Model against the extracted core, amplifier output at the fine sample | ≤ 2 mV | 0.062 mV | 0.352 mV | 0.035 mV | `amp_agreement` (core) |
 | Segment-7 conversions after self-calibration | ±1.5 LSB | 0 LSB | 0 LSB | 0 LSB | `selfcal` |
 | The same at ff, 1.08 V, 85 °C | ±1.5 LSB | | | 1 LSB | `selfcal` |
@@ -65,7 +65,8 @@ of `signoff run` on a clean clone of the previous revision, whose circuits are u
 | Sequencer after the stock OpenROAD flow at 48 MHz: setup / hold slack, slow and fast, 5 % derate | ≥ 0 ns | 2.63 / 0.13 ns | | | `flow` |
 | Routing DRC, antenna and unrouted nets | 0 | 0 | | | `flow` |
 
-The model rows also run ten fixed-seed mismatch samples at every corner in CI. Every selfcal run calibrated
+Every model calibration in CI ended with no trim at a rail, also in the directed cases that force both
+offsets to 3 sigma at ss_cold and ff_hot. Every selfcal run calibrated
 every segment with no trim at a rail. The block runs at the crossings of the ranges, the long sweep on
 transistors (full calibration, then every segment of three coarse codes, all 24 inputs at their ideal code)
 and the near-Nyquist comparison of the transistors with the model are in `doc/corners.rst`. The datasheet
@@ -84,7 +85,9 @@ comparator (right) has its input pair as a common-centroid quad and its latch mi
 Open items are listed in `signoff/pending`, and `signoff run` prints them as open: the amplifier's output offset
 with mismatch at ss_cold, the budgets that the crossings miss, the bootstrap devices' stress until the sampler
 is drawn, and CI's wall time. A whole CI run (`.ci/run`, build, tests and `signoff run` on both
-configurations) took CI_TIME of wall time on 8 cores, over the 30 minutes that CI aims at, and is listed.
+configurations) took 4503 s of wall time and 419 CPU minutes on 8 cores, over the 30 minutes that CI aims
+at, and is listed. The six whole-converter calibrations on transistors take 25 to 33 minutes each on the
+loaded machine, and the three that serve the project's own rows start only after the 33 model runs.
 
 ## Use
 
