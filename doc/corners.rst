@@ -411,7 +411,7 @@ Near-Nyquist tone on transistors against the model
 ``make near-nyquist`` (bench ``near_nyquist`` of ``benches/near_nyquist.toml``, outside CI) runs the block
 runs and the model's calibration at tt, loads those trim codes into the transistor converter with the
 extracted core, and converts a -1 dBFS tone at 15/32 of the sample rate (937.5 kHz at 2 MS/s). The 16
-conversions after a lead-in land on every multiple of 11.25 degrees of the tone, so they include the zero
+conversions after an opening one land on every multiple of 11.25 degrees of the tone, so they include the zero
 crossings, where the input slews at 4.2 V/µs. The deck reads each sampling instant where track falls, and the
 model converts the same input values and slopes with the same trims and its noise off. The run below was made
 on 2026-12-21 and took 27 minutes of wall time on a loaded machine.
@@ -423,16 +423,16 @@ on 2026-12-21 and took 27 minutes of wall time on a loaded machine.
      - Input slope
      - Model against transistors
      - Transistors against the ideal code
-   * - 16 after the lead-in
+   * - 16 after the opening one
      - -4.12 to +4.20 V/µs
      - 0 LSB in 14, 1 LSB in 2 (at -590 mV and -277 mV)
      - 0 LSB in 15, -1 LSB in 1
-   * - The lead-in, the first frame after reset
+   * - The opening conversion, the first frame after reset
      - +0.79 V/µs
      - 2 LSB (model 64, transistors 62)
      - -1 LSB (ideal 63)
 
 The moving input of design review R1 therefore costs no more than 1 LSB against the model at any phase of a
-near-Nyquist tone. The lead-in frame runs with the sampler's bootstrap capacitor still charging after reset,
+near-Nyquist tone. The opening frame runs with the sampler's bootstrap capacitor still charging after reset,
 which the model does not carry. That frame is the only one of the 17 where the transistors are more than
 1 LSB from the model.

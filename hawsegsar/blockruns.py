@@ -487,7 +487,7 @@ def comparator_timing(setting, common_mode, offset, period):
         "save v(clk) v(decision)",
         f"tran 20p {clocks * period:.6g} 0 50p",
     ]
-    # the lead clock sets the latch low, so every later clock flips it once, after its own rising edge
+    # the first clock sets the latch low, so every later clock flips it once, after its own rising edge
     for clock in range(1, len(TIMING_INPUTS)):
         lines.append(f"meas tran delay_{clock} trig v(clk) val={setting.vdd / 2:.6g} rise={clock + 1} "
                      f"targ v(decision) val={setting.vdd / 2:.6g} td={clock * period + period / 2:.6g} cross=1")
