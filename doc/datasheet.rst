@@ -362,16 +362,16 @@ the same clock. The noise in these runs is estimated from ``.noise`` (see Noise)
      - 60.22
      - 60.35
      - 60.06
-     - 60.05
+     - 60.06
+     - 59.98
      - 59.97
-     - 59.96
    * - SFDR (dB)
      - 83.6
-     - 83.6
+     - 83.5
      - 81.8
-     - 83.1
-     - 77.5
-     - 84.2
+     - 83.3
+     - 77.6
+     - 84.3
    * - ENOB (bits)
      - 9.71
      - 9.73
@@ -388,9 +388,9 @@ the same clock. The noise in these runs is estimated from ``.noise`` (see Noise)
      -
 
 The Walden figure of merit, P / (2^ENOB · fs), is 215 fJ per conversion step at 2 MS/s with the 0.361 mW of
-the ``power`` run at tt. Power at 3 MS/s was not simulated. The amplifier and its bias take about 0.355 of the
-0.361 mW and do not depend on the clock, so 146 fJ per step at 3 MS/s is an estimate made with the 2 MS/s
-power.
+the ``power`` run at tt. Power at 3 MS/s was not simulated. About 0.33 mW of the 0.361 mW is the amplifier's
+250 µA tail and its 25 µA bias, which do not depend on the clock, so 146 fJ per step at 3 MS/s is an estimate
+made with the 2 MS/s power.
 
 Power by source
 ---------------
@@ -432,7 +432,8 @@ Noise
 
 ngspice has no periodic noise analysis, and its devices are silent in a transient, so the noise of the
 comparator and of the amplifier is estimated from ``.noise`` and applied in the model as seeded random draws.
-Every figure above that depends on noise rests on these estimates.
+Every figure above that depends on noise rests on these estimates, which are from the CI run's
+``model_tone`` at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -443,9 +444,9 @@ Every figure above that depends on noise rests on these estimates.
      - ff_hot
      - How it is estimated
    * - Residue amplifier, at its output (mV rms)
-     - 0.386
-     - 0.391
-     - 0.378
+     - 0.383
+     - 0.385
+     - 0.376
      - ``.noise`` of the core's amplifier with the fine array as load, integrated from 1 kHz to 10 GHz
    * - Comparator, at its input (mV rms)
      - 0.081
