@@ -85,8 +85,8 @@ comparator (right) has its input pair as a common-centroid quad and its latch mi
 Open items are listed in `signoff/pending`, and `signoff run` prints them as open: the amplifier's output offset
 with mismatch at ss_cold, the budgets that the crossings miss, the bootstrap devices' stress until the sampler
 is drawn, and CI's wall time. A whole CI run (`.ci/run`, build, tests and `signoff run` on both
-configurations) took 4503 s of wall time and 419 CPU minutes on 8 cores, over the 30 minutes that CI aims
-at, and is listed. The six whole-converter calibrations on transistors take 25 to 33 minutes each on the
+configurations) took 3904 s and 4503 s of wall time in two runs on 8 cores (about 400 CPU minutes each),
+over the 30 minutes that CI aims at, and is listed. The six whole-converter calibrations on transistors take 25 to 33 minutes each on the
 loaded machine, and the three that serve the project's own rows start only after the 33 model runs.
 
 ## Use
