@@ -38,7 +38,7 @@ core-picture: $(BUILD)/layout/core.gds
 # one wrapper, built once for each whole-converter bench with its tester's parameters
 COSIM_SOURCES := rtl/sequencer.sv benches/cosim/endpoint_tester.sv benches/cosim/converter_top.sv
 rtl: $(BUILD)/cosim/selfcal_top.vvp $(BUILD)/cosim/segment7_top.vvp $(BUILD)/cosim/power_top.vvp \
-     $(BUILD)/cosim/near_nyquist_top.vvp
+     $(BUILD)/cosim/near_nyquist_top.vvp $(BUILD)/cosim/sampler_check_top.vvp
 
 $(BUILD)/cosim/selfcal_top.vvp: $(COSIM_SOURCES)
 	@mkdir -p $(BUILD)/cosim
@@ -52,16 +52,27 @@ $(BUILD)/cosim/power_top.vvp: $(COSIM_SOURCES)
 	@mkdir -p $(BUILD)/cosim
 	iverilog -g2012 -Pconverter_top.CALIBRATE=0 -Pconverter_top.CONVERSIONS=8 -o $@ $(COSIM_SOURCES)
 
+$(BUILD)/cosim/sampler_check_top.vvp: $(COSIM_SOURCES)
+	@mkdir -p $(BUILD)/cosim
+	iverilog -g2012 -Pconverter_top.CALIBRATE=0 -Pconverter_top.CONVERSIONS=6 -o $@ $(COSIM_SOURCES)
+
 $(BUILD)/cosim/near_nyquist_top.vvp: $(COSIM_SOURCES) Makefile
 	@mkdir -p $(BUILD)/cosim
 	iverilog -g2012 -Pconverter_top.CALIBRATE=0 -Pconverter_top.CONVERSIONS=17 -Pconverter_top.CODES='"codes.hex"' -o $@ $(COSIM_SOURCES)
 
-# the project's tests, then signoff on every configuration; the pending list is printed first
+# The project's tests, then signoff on every configuration, all at once so that the short ones run beside the
+# long one; each log is printed whole when its run ends, and any failure fails the target.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: all
 	python3 -m pytest -p no:cacheprovider -q tests
 	@echo "== signoff/pending"; cat signoff/pending
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p $(BUILD)/logs; pids=""; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( signoff run $$config >$(BUILD)/logs/$$name.log 2>&1; status=$$?; \
+	      echo "== signoff run $$config"; cat $(BUILD)/logs/$$name.log; exit $$status ) & pids="$$pids $$!"; \
+	done; \
+	failed=0; for pid in $$pids; do wait $$pid || failed=1; done; exit $$failed
 
 # the main job: calibration and the four segment-7 conversions at the typical corner
 selfcal: all

@@ -4,8 +4,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from hawsegsar.blockruns import (PERIOD, BlockRunError, amp_at_fine_sample, amp_curve, amp_settling,  # noqa: E402
-                                 setting_from_environment)
+from hawsegsar.blockruns import PERIOD, BlockRunError, amp_at_fine_sample, amp_curve, setting_from_environment  # noqa: E402
+from hawsegsar.settling import amp_settling  # noqa: E402
 from hawsegsar.calibration import CalibrationError, worst_disagreement  # noqa: E402
 from hawsegsar.model import amplifier_text, fine_sample_outputs  # noqa: E402
 
@@ -20,7 +20,7 @@ def main():
 
     # the model, from its own block runs of the core
     curve = amp_curve(setting)
-    tau = amp_settling(setting, curve.output_common_mode)
+    tau = amp_settling(setting, PERIOD).tau_fine_sample
     befores = [u + (COARSE_STEP if index % 2 == 0 else -COARSE_STEP) for index, u in enumerate(POINTS)]
     modelled = fine_sample_outputs(setting.folder, amplifier_text(curve, tau), list(zip(POINTS, befores)), PERIOD)
 

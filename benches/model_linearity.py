@@ -7,9 +7,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from hawsegsar.blockruns import BlockRunError, characterise, setting_from_environment  # noqa: E402
+from hawsegsar.blockruns import BlockRunError, setting_from_environment  # noqa: E402
+from hawsegsar.characterise import characterise  # noqa: E402
 from hawsegsar.linearity import code_density_transitions, linearity  # noqa: E402
-from hawsegsar.measure import MeasurementError  # noqa: E402
+from hawsegsar.measure import LSB_VOLTS, MeasurementError  # noqa: E402
 from hawsegsar.model import CLOCK_2MSPS, build, parameter_text, run  # noqa: E402
 
 # The scan runs past both ends of the range. Within 1 LSB of every segment boundary (and so of every coarse
@@ -57,8 +58,10 @@ def directed_cases(image, setting, figures, seed):
         shift = float(case["amp_output_offset_v"])
         curve = dataclasses.replace(figures.curve, a=[value + shift for value in figures.curve.a])
         forced = dataclasses.replace(figures, curve=curve)
+        forced_offset = float(case["comparator_offset_v"])
         parameters = parameter_text(forced, CLOCK_2MSPS,
-                                    {"comparator_offset": figures.comparator_offset + float(case["comparator_offset_v"])})
+                                    {"comparator_offset_coarse": figures.comparator_offset_coarse + forced_offset,
+                                     "comparator_offset_fine": figures.comparator_offset_fine + forced_offset})
         result = run(image, setting.folder, f"directed_{number}", parameters, CLOCK_2MSPS, seed + 2000 + number,
                      levels=levels)
         found = figures_of(levels, result.codes)
@@ -86,16 +89,19 @@ def main():
         (setting.folder / name).write_text("".join(
             f"{code} {inl:.5f} {dnl:.5f}\n" for code, inl, dnl in zip(range(1, 1023), found.inl, found.dnl)))
 
-    # INL against the end-point line; offset read at mid-scale, the transition into code 512 (differential zero)
+    # INL against the end-point line. The offset row reads the best-fit line at mid-scale; the mid-scale
+    # transition itself is printed beside it, since calibration pins it to the first endpoint.
     print(f"inl_lsb = {abs(calibrated.inl_max_lsb):.4f}")
     print(f"dnl_min_lsb = {calibrated.dnl_min_lsb:.4f}")
     print(f"dnl_max_lsb = {calibrated.dnl_max_lsb:.4f}")
     print(f"offset_lsb = {calibrated.offset_lsb:.4f}")
+    print(f"msb_transition_error_lsb = {calibrated.msb_transition_error_lsb:.4f}")
     print(f"gain_error_lsb = {calibrated.gain_error_lsb:.4f}")
     print(f"missing_codes = {len(calibrated.missing_codes)}")
     print(f"inl_before_lsb = {abs(uncalibrated.inl_max_lsb):.4f}")
     print(f"dnl_min_before_lsb = {uncalibrated.dnl_min_lsb:.4f}")
     print(f"offset_before_lsb = {uncalibrated.offset_lsb:.4f}")
+    print(f"msb_transition_error_before_lsb = {uncalibrated.msb_transition_error_lsb:.4f}")
     print(f"rail = {after.calibration.rail}")
 
     # segment errors: before calibration they are what the trims took out, after it the INL left at the segments
@@ -115,8 +121,14 @@ def main():
                   f"offset codes {calibration.offsets}, rail {calibration.rail}, missing codes {found.missing_codes}")
     print(f"conversions = {len(levels) + len(coarse_levels)}")
     print(f"offset codes {after.calibration.offsets}, slope codes {after.calibration.slopes}")
-    print(f"k {figures.sampler.k:.4f}, alpha {figures.fine.alpha:.4f}, tau {figures.tau * 1e9:.3f} ns, "
-          f"comparator offset {figures.comparator_offset * 1e3:.3f} mV, aperture delay {figures.sampler.aperture_delay * 1e12:.1f} ps")
+    clock = figures.first
+    print(f"k {clock.sampler.k:.4f}, alpha {clock.fine.alpha:.4f}, tau {clock.coarse_settling.tau * 1e9:.3f} ns "
+          f"(coarse), {clock.fine_settling.tau_fine_sample * 1e9:.3f} ns (fine sample), comparator offset "
+          f"{figures.comparator_offset_coarse * 1e3:.3f} mV (coarse) and {figures.comparator_offset_fine * 1e3:.3f} mV (fine)")
+    worst_code, worst_volts, worst_error = max(((code, volts, error) for code, points in clock.sampler.points.items()
+                                                for volts, error in points), key=lambda point: abs(point[2]))
+    print(f"sampling error at the fine sample, largest: {worst_error / LSB_VOLTS:+.3f} LSB (code {worst_code}, "
+          f"input {worst_volts * 1e3:+.1f} mV)")
     print("noise (estimated from .noise): amplifier output {:.3f} mV, comparator input {:.3f} mV, sampled kT/C {:.3f} mV"
           .format(figures.noise_amplifier * 1e3, figures.noise_comparator * 1e3, figures.noise_sampled * 1e3))
 

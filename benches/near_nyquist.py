@@ -9,11 +9,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from hawsegsar.blockruns import PERIOD, BlockRunError, characterise, read_figures, run_deck  # noqa: E402
+from hawsegsar.blockruns import PERIOD, BlockRunError, read_figures, run_deck  # noqa: E402
+from hawsegsar.characterise import characterise  # noqa: E402
 from hawsegsar.blockruns import setting_from_environment  # noqa: E402
 from hawsegsar.measure import MeasurementError, parse_conversions  # noqa: E402
 from hawsegsar.model import build, loads_text, parameter_text, run  # noqa: E402
-from segment7 import RESET_RELEASE, converter_body  # noqa: E402
+from segment7 import INPUT_LINE, RESET_RELEASE, converter_body  # noqa: E402
 
 # A lead-in conversion, then 16 more: at 15/32 of the sample rate each sample is 191.25 degrees on from the one
 # before, so the 16 land on every multiple of 11.25 degrees, zero crossings and peaks alike.
@@ -23,8 +24,6 @@ AMPLITUDE = 0.8 * 10 ** (-1 / 20)
 FREQUENCY = 2e6 * 15 / 32
 PHASE = 0.3
 
-INPUT_LINE = ("bdiff input_diff 0 v = {lsb}*((v(input_code) < 8.5 ? 512 + 8*v(input_code) : v(input_code) < 9.5 ? "
-              "376.35 : v(input_code) < 10.5 ? 377.2 : v(input_code) < 11.5 ? 382.8 : 383.65) - 512)")
 TONE_LINE = f"bdiff input_diff 0 v = {AMPLITUDE:.9g} * sin({2 * math.pi * FREQUENCY:.9g} * time + {PHASE})"
 
 
@@ -33,7 +32,7 @@ def main():
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
 
     # the model's calibration, as segment7 takes it
-    figures = characterise(setting)
+    figures = characterise(setting, tone=True)
     image = build(setting.folder)
     parameters = parameter_text(figures, PERIOD)
     calibration = run(image, setting.folder, "calibration", parameters, PERIOD, seed, levels=[512.5]).calibration

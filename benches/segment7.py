@@ -6,8 +6,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from hawsegsar.blockruns import (PERIOD, BlockRunError, characterise, read_figures, run_deck,  # noqa: E402
-                                 setting_from_environment)
+from hawsegsar.blockruns import PERIOD, BlockRunError, read_figures, run_deck, setting_from_environment  # noqa: E402
+from hawsegsar.characterise import characterise  # noqa: E402
 from hawsegsar.calibration import CalibrationError  # noqa: E402
 from hawsegsar.model import build, loads_text, parameter_text, run  # noqa: E402
 from hawsegsar.measure import (SEGMENT7_INPUTS, MeasurementError, code_errors, max_abs_error,  # noqa: E402
@@ -22,6 +22,9 @@ TEMPLATE_EDITS = (
     (".include ../spice/hawsegsar.spice", f'.include "{ROOT}/spice/hawsegsar.spice"'),
     ('sim_args=["$ROOT/build/cosim/selfcal_top.vvp"]', 'sim_args=["./segment7_top.vvp"]'),
 )
+# the template's input source, which other benches replace
+INPUT_LINE = ("bdiff input_diff 0 v = {lsb}*((v(input_code) < 8.5 ? 512 + 8*v(input_code) : v(input_code) < 9.5 ? "
+              "376.35 : v(input_code) < 10.5 ? 377.2 : v(input_code) < 11.5 ? 382.8 : 383.65) - 512)")
 ENDING = """.save v(a_done){saves}
 .tran 1n {stop:.6g}
 .control
@@ -82,19 +85,21 @@ def main():
         found = measured[select]
         print(f"input {level}: model code {predicted[select]}, "
               f"transistors coarse {found['coarse']} segment {found['segment']} fine {found['fine']} code {found['code']}")
-    curve = figures.curve
+    curve, clock = figures.curve, figures.first
     slope_index = len(curve.u) // 2
     gain0 = (curve.a[slope_index + 1] - curve.a[slope_index - 1]) / (curve.u[slope_index + 1] - curve.u[slope_index - 1])
     print(f"gain0 = {gain0:.5f}")
-    print(f"k = {figures.sampler.k:.5f}")
-    print(f"alpha = {figures.fine.alpha:.5f}")
-    print(f"lsb_mv = {figures.fine.steps['bit0'] * 1e3:.5f}")
-    print(f"comparator_offset_mv = {figures.comparator_offset * 1e3:.4f}")
-    print(f"fine_f0_mv = {figures.fine.f0 * 1e3:.3f}")
-    print(f"fine_cm_min_v = {figures.fine_common_mode[0]:.4f}")
-    print(f"fine_cm_max_v = {figures.fine_common_mode[1]:.4f}")
-    for code, error in enumerate(figures.sampler.level_errors):
-        print(f"coarse code {code} level error {error * 1e3:.3f} mV")
+    print(f"k = {clock.sampler.k:.5f}")
+    print(f"alpha = {clock.fine.alpha:.5f}")
+    print(f"lsb_mv = {clock.fine.steps['bit0'] * 1e3:.5f}")
+    print(f"comparator_offset_coarse_mv = {figures.comparator_offset_coarse * 1e3:.4f}")
+    print(f"comparator_offset_fine_mv = {figures.comparator_offset_fine * 1e3:.4f}")
+    print(f"fine_f0_mv = {clock.fine.f0 * 1e3:.3f}")
+    print(f"fine_cm_min_v = {clock.fine_common_mode[0]:.4f}")
+    print(f"fine_cm_max_v = {clock.fine_common_mode[1]:.4f}")
+    for code, points in sorted(clock.sampler.points.items()):
+        print(f"coarse code {code} sampling error " + ", ".join(f"{error * 1e3:+.3f} mV at {volts * 1e3:+.1f} mV"
+                                                               for volts, error in points))
     print("offset codes by segment: " + " ".join(str(offset) for offset in calibration.offsets))
     print("slope codes by segment: " + " ".join(str(slope) for slope in calibration.slopes))
     print(f"calibration at a rail: {'yes' if calibration.rail else 'no'}")

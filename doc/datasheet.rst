@@ -53,7 +53,7 @@ Pins
      - Reset (low), calibrate (mode = 1) or convert, start of a calibration step or of conversions
    * - load, load_addr[4:0], load_data[8:0]
      - digital in
-     - Register load port: 0 to 7 offsets (offset binary), 8 to 15 slopes (6-bit two's complement), 16 the slope mask
+     - Register load port: 0 to 7 offsets (offset binary), 8 to 15 slopes (6-bit two's complement), 16 the slope mask, 17 the offset mask (both 8'hff after reset)
    * - code[9:0], valid
      - digital out
      - Output code D = 64c + 8s + d - 4, clipped to 0..1023, valid for one clock
@@ -71,9 +71,13 @@ Calibration
 -----------
 
 A calibration runs with mode = 1. The sequencer asks for each endpoint on cal_point, and the source must raise
-start once the endpoint has settled. It searches the eight segment offsets (9 steps each, 18-clock frames) with
-the input at each segment start, and then the slope of every segment that the slope mask selects (6 steps
-each) with the input at the segment's end. Every corner recalibrates before it is measured.
+start once the endpoint has settled. It searches the offset of every segment that the offset mask selects (9
+steps each, 18-clock frames) with the input at the segment start, and then the slope of every segment that the
+slope mask selects (6 steps each) with the input at the segment's end. Both masks select all eight segments
+after reset. A partial calibration serves the inputs whose segment searches pass only through the selected
+segments: an input in segment 7 meets the offsets of segments 4, 6 and 7 and the slope of segment 7, so
+offset mask 8'hd0 and slope mask 8'h80 calibrate it in four frames instead of sixteen. Every corner
+recalibrates before it is measured.
 
 Key parameters
 --------------

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and were given only the
 requirements and the plan. They worked concrete cases through it by hand and reported faults that they could
-show. A second reading of the plan added three cases (R1 to R3), and a reading of the first circuit, run at the
-crossings of the specification's ranges, added two more (DR11 and DR12). The table keeps each failing case,
+show. A second reading of the plan added three cases (R1 to R3), a reading of the first circuit, run at the
+crossings of the specification's ranges, added two more (DR11 and DR12), and a reading of the model against
+the transistor benches added five (DR13 to DR17). The table keeps each failing case,
 its severity, the fix, and the test or run that covers it. "Pending" means the covering run comes with a part
 that is not built yet (the drawing of the sampler and the fine array) and is listed in ``signoff/pending``.
 
@@ -86,9 +87,9 @@ that is not built yet (the drawing of the sampler and the fine array) and is lis
        the SFDR stretch row.
      - minor
      - Sampling gates at L = 0.3 µm with R_on at most 120 Ω over 0.2 to 1.0 V at ss_cold.
-     - Row ``sampling_gate_ohm`` (``sampler_ron``), 104.9 Ω at ss_cold on the schematic. The model carries
-       the sampler's measured level errors and aperture delay, and ``model_tone`` holds SFDR at 2 MS/s
-       (stretch row ``sfdr_model``). A transistor track-and-hold HD3 run is not made.
+     - Row ``sampling_gate_ohm`` (``sampler_ron``), 104.9 Ω at ss_cold on the schematic. The track-and-hold
+       run of DR14 gives HD3 at every corner (row ``sampler_hd3``): it meets -72 dBc at tt and ff_hot and
+       misses it at ss_cold, where it is listed in ``signoff/pending``.
    * - DR8
      - An input within 1/8 LSB above the start of segment 7 can resolve in segment 6, whose slope
        ``selfcal`` does not calibrate.
@@ -102,9 +103,9 @@ that is not built yet (the drawing of the sampler and the fine array) and is lis
      - Comparator decision at most 8 ns at ss_cold; the model takes settling and decision time from block
        runs at each clock rate.
      - Row ``comparator_decision`` (``comparator_decide``), 3.45 ns for 1 mV at ss_cold on the extracted core.
-       The model takes the decision time at 32 and 48 MHz and the amplifier's settling from block runs of
-       each corner, and ``model_tone`` prints SNDR at 3 MS/s (stretch row ``sndr_3msps_model``). A
-       whole-circuit coarse phase at 48 MHz on transistors is not made.
+       The model takes the decision time, the sampler, the fine steps and the settling after a saturating
+       trial from block runs at 32 and 48 MHz (DR15), and ``model_tone`` prints SNDR at 3 MS/s (stretch row
+       ``sndr_3msps_model``). A whole-circuit coarse phase at 48 MHz on transistors is not made.
    * - DR10
      - CI time was underestimated (each mismatch sample needs its own block runs, and the core's DRC, LVS and
        extraction were left out).
@@ -119,8 +120,8 @@ that is not built yet (the drawing of the sampler and the fine array) and is lis
      - A switch shorts topp to topn while hold_top is asserted, and the whole hold path between the two top
        plates is at most 150 Ω. Since DR11 the short is a bootstrapped NMOS.
      - Row ``top_switch_ohm`` (``sampler_ron``, differential, every switch in parallel), 80 Ω at ss_cold on
-       the schematic. The model's aperture delay comes from two ramps at the tone's zero-crossing slope, so
-       the hold path's share of u0 is in it. ``make near-nyquist`` converts 16 samples of a near-Nyquist tone
+       the schematic. The model's track delay comes from the track-and-hold run of a near-Nyquist tone (DR14),
+       so the hold path's share of u0 is in it. ``make near-nyquist`` converts 16 samples of a near-Nyquist tone
        on transistors with the model's calibration loaded and compares them with the model (``doc/corners.rst``).
    * - R2
      - The fine phase has the opposite decision sense to the coarse phase: with one sense, conversions and both
@@ -163,6 +164,57 @@ that is not built yet (the drawing of the sampler and the fine array) and is lis
        and with k taken near zero residue, where the amplifier's nonlinear gate capacitance does not bend it.
      - Rows ``sampling_error`` (at most 0.25 LSB at every corner, 0.114 LSB at ss_cold) and
        ``sampling_error_ff_low_supply`` (0.029 LSB at ff, 1.08 V), from ``sampler_track``.
+   * - DR13
+     - The model's coarse levels came from frames that apply the final code straight after track and read the
+       top plates at the end of clock 3. A conversion swings the top plates through the trials of clocks 3 to
+       6 and takes the fine sample at the end of clock 7, and the worst DNL (-0.84 LSB at code 511, ff_hot)
+       had 0.06 LSB of margin.
+     - serious
+     - The model's sampler comes from ``benches/model/sampler_conversion.sp``: every coarse code converted
+       through its own trial path at two inputs 25 mV either side of its centred level, read at the fine
+       sample, at each clock rate. The model interpolates each code's error over the input.
+     - Row ``sampler_conversion_error`` (``sampler_check``): the whole converter on transistors converts both
+       inputs of codes 0, 8 and 15, and its coarse top plates at the fine sample are held within 0.1 LSB of
+       the model's sampler at every corner. ``model_linearity`` after the change.
+   * - DR14
+     - The model's sampler tracked without distortion (one aperture delay from two ramps at mid-scale), so the
+       stretch SFDR had no transistor basis, and DR7's track-and-hold run was never made.
+     - serious
+     - ``benches/model/sampler_tone.sp`` tracks and holds a -1 dBFS, 952 kHz tone with the core as load. The
+       held record gives HD2, HD3 and SFDR, and a fit of its error gives the model a track delay
+       t0 + t1·v + t2·v² that multiplies the input's slope.
+     - Rows ``sampler_hd2``, ``sampler_hd3`` and ``sampler_sfdr`` (printed by ``model_tone``) at every
+       corner. HD3 at ss_cold misses the plan's -72 dBc and is listed in ``signoff/pending``.
+   * - DR15
+     - The 3 MS/s figure reused 2 MS/s block runs (sampler levels after 31.25 ns, fine steps read at 15.5 ns
+       where the 48 MHz decision comes at 10.4 ns) and a 10 mV settling step with no saturation recovery.
+     - minor
+     - The sampler, fine-step and settling runs (``benches/model/fine_steps.sp`` and ``amp_settling.sp``) take
+       the clock period as a parameter and are read at that clock's decision instant. The settling run adds a
+       step from a saturating trial (0.3 V) to a near one, and the model's coarse-decision time constant
+       grows with the step's size up to the saturated one. The amplifier curve now spans the trials' whole
+       input range (-0.7 to 0.7 V).
+     - ``model_tone`` at 3 MS/s from its own 48 MHz block runs (stretch row ``sndr_3msps_model``).
+   * - DR16
+     - The comparator noise in the SNDR rows was a front-end estimate without the latch (0.06 to 0.10 mV), its
+       offset was taken at the fine-phase common mode only, and every block deck of a sample reseeded ngspice
+       with the same seed.
+     - minor
+     - The SNDR rows use the larger of the estimate and the plan's 0.6 mV, and ``model_tone`` prints the
+       estimate's SNDR beside them. The offset is taken at each phase's common mode (the coarse decisions' is
+       read from the fine-array run in clock 3) and applied in that phase. Each block of a sample draws from
+       its own seed (four times the sample's seed plus one for the core, two for the sampler, three for the
+       fine array), written before the corner's header because ngspice keeps the first seed it reads.
+     - ``model_tone`` (``sndr_model``, ``sndr_noise_estimate_db``), ``model_linearity``, and
+       ``tests/test_modelruns.py`` for the seeds.
+   * - DR17
+     - The offset row read T[512], the transition that the segment-0 search pins to its endpoint. The three
+       corners share their capacitor draws.
+     - minor
+     - ``offset_lsb`` is now the offset of the least-squares line through every transition, read at
+       mid-scale, and the MSB transition error T[512] - 512 is printed beside it. The datasheet says that the
+       corners share their draws. The distribution over 100 draws is a recorded run outside CI.
+     - Row ``offset_model`` (``model_linearity``); ``tests/test_linearity.py`` for the fit.
 
 The sampler figures in DR11 and DR12 are from ``signoff sim`` runs of ``sampler_track`` on the schematic
 sampler with the extracted core as load. No requirement or limit was eased by any fix.

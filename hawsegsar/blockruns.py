@@ -7,8 +7,8 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from hawsegsar.calibration import FINE_BITS, FineArray, Model, dac_level
-from hawsegsar.measure import LSB_VOLTS, MeasurementError, read_columns
+from hawsegsar.calibration import FINE_BITS, FineArray
+from hawsegsar.measure import MeasurementError, read_columns
 
 PERIOD = 31.25e-9
 EDGE = 100e-12
@@ -36,6 +36,21 @@ class Setting:
     corner: str
     minutes: float = 15
     temperature: float = 27.0
+    seed: int = 1
+
+
+# Each block of a mismatch sample draws from its own seed, derived from the sample's, so that the sampler, the
+# fine array and the core are independent. A deck that holds two blocks draws the other one's mismatch too,
+# but only as a load.
+BLOCK_SEEDS = {"core": 1, "sampler": 2, "fine_dac": 3}
+
+
+def block_seed(seed, block):
+    if block not in BLOCK_SEEDS:
+        raise BlockRunError(f"no seed for block {block!r}")
+    if seed < 1:
+        raise BlockRunError(f"sample seed {seed} is not a positive whole number")
+    return len(BLOCK_SEEDS) * seed + BLOCK_SEEDS[block]
 
 
 def setting_from_environment(minutes=15):
@@ -43,9 +58,13 @@ def setting_from_environment(minutes=15):
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD") if not os.environ.get(name)]
     if missing:
         raise BlockRunError(f"not set: {', '.join(missing)}")
+    seed = os.environ.get("SIGNOFF_SEED") or "1"
+    if not seed.isdigit() or int(seed) < 1:
+        raise BlockRunError(f"SIGNOFF_SEED is {seed!r}, not a positive whole number")
     setting = Setting(Path(os.environ["SIGNOFF_HEADER"]).resolve(), Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
                       Path(os.environ["SIGNOFF_DIR"]).resolve(), float(os.environ["SIGNOFF_VDD"]),
-                      os.environ.get("SIGNOFF_CORNER", "unknown"), minutes, float(os.environ.get("SIGNOFF_TEMP", "27")))
+                      os.environ.get("SIGNOFF_CORNER", "unknown"), minutes, float(os.environ.get("SIGNOFF_TEMP", "27")),
+                      int(seed))
     for path in (setting.header, setting.netlist):
         if not path.is_file():
             raise BlockRunError(f"no such file: {path}")
@@ -56,26 +75,29 @@ def setting_from_environment(minutes=15):
 _MAX_STEP = re.compile(r"^(\s*tran\s+\S+\s+\S+\s+0\s+)(\S+)\s*$", re.M)
 
 
-def run_deck(setting, name, body):
-    """Write name.sp beside the others, run it there and return its log. Any ngspice trouble raises.
+def run_deck(setting, name, body, block=None):
+    """Write name.sp beside the others, run it there and return its log. Any ngspice trouble raises. block names
+    the cell whose mismatch the run characterises, and so its seed; a whole-converter run keeps the sample's.
 
     A transient that stops with 'Timestep too small' runs once more with half its maximum step. The kit's
     models meet this now and then on one step size at one corner and pass on either side of it."""
     try:
-        return _run_once(setting, name, body)
+        return _run_once(setting, name, body, block)
     except BlockRunError as error:
         match = _MAX_STEP.search(body)
         if "Timestep too small" not in str(error) or not match:
             raise
         halved = f"{float(match[2].rstrip('np')) / 2:g}{match[2][-1]}"
-        return _run_once(setting, f"{name}_finer", _MAX_STEP.sub(lambda found: found[1] + halved, body, count=1))
+        return _run_once(setting, f"{name}_finer", _MAX_STEP.sub(lambda found: found[1] + halved, body, count=1), block)
 
 
-def _run_once(setting, name, body):
+def _run_once(setting, name, body, block):
     deck = setting.folder / f"{name}.sp"
     log = setting.folder / f"{name}.log"
-    deck.write_text(f"* {name} at {setting.corner}\n.include \"{setting.header}\"\n.include \"{setting.netlist}\"\n\n"
-                    f"{body.strip()}\n.end\n")
+    # ngspice keeps the first seed it reads, so the block's comes before the header's
+    seed = f".option seed={block_seed(setting.seed, block)}\n" if block else ""
+    deck.write_text(f"* {name} at {setting.corner}\n{seed}.include \"{setting.header}\"\n"
+                    f".include \"{setting.netlist}\"\n\n{body.strip()}\n.end\n")
     try:
         with open(log, "w") as stream:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=setting.folder, stdout=stream, stderr=subprocess.STDOUT,
@@ -207,189 +229,31 @@ def amp_curve(setting):
         "cloadn outn 0 0.8p",
         ".control",
         "save v(outp) v(outn)",
-        "dc vdiff -0.1 0.1 1m",
+        "dc vdiff -0.7 0.7 1m",
         "let transfer = v(outp) - v(outn)",
         "let common = (v(outp) + v(outn)) / 2",
         "wrdata amp_curve.dat transfer common",
         ".endc",
     ])
-    run_deck(setting, "amp_curve", body)
+    run_deck(setting, "amp_curve", body, "core")
     u, a, common = read_table(setting.folder / "amp_curve.dat", 2)
-    if len(u) != 201 or abs(u[0] + 0.1) > 1e-6 or abs(u[-1] - 0.1) > 1e-6:
+    if len(u) != 1401 or abs(u[0] + 0.7) > 1e-6 or abs(u[-1] - 0.7) > 1e-6:
         raise BlockRunError(f"the amplifier sweep has {len(u)} points from {u[0]} to {u[-1]}")
     middle = min(range(len(u)), key=lambda index: abs(u[index]))
     return AmpCurve(u, a, common[middle])
 
 
-# sampler: k, the sixteen coarse levels and the aperture delay
-
-FRAME_CLOCKS = 4
-LEVEL_INPUTS = [dac_level(code) for code in range(16)]
-K_INPUTS = (dac_level(8) - 0.025, dac_level(8) + 0.025)
-
-# The slope of a -1 dBFS tone at 0.98 MHz as it crosses zero, in both directions
-RAMP_SLOPE = 2 * math.pi * 0.98e6 * 0.8 * 10 ** (-1 / 20)
+# k is taken from two DC inputs 25 mV either side of code 8's centred level
+K_INPUTS = (0.025, 0.075)
 
 
-@dataclass(frozen=True)
-class SamplerFigures:
-    k: float
-    level_errors: list
-    aperture_delay: float
-
-
-def sampler_frames():
-    """(input, slope, coarse code) of each frame: the sixteen levels, two for k, two ramps through code 8."""
-    frames = [(level, 0.0, code) for code, level in enumerate(LEVEL_INPUTS)]
-    frames += [(level, 0.0, 8) for level in K_INPUTS]
-    frames += [(dac_level(8), RAMP_SLOPE, 8), (dac_level(8), -RAMP_SLOPE, 8)]
-    return frames
-
-
-def sampler_levels(setting):
-    """Each frame tracks for 3 clocks and holds its code for one, with the centre half-unit as at the fine sample."""
-    frames = sampler_frames()
-    clocks = FRAME_CLOCKS * len(frames)
-    track = [1 if clock % FRAME_CLOCKS < 3 else 0 for clock in range(clocks)]
-    centre = [1 if clock % FRAME_CLOCKS == 3 else 0 for clock in range(clocks)]
-    codes = []
-    for _, _, code in frames:
-        codes += [0, 0, 0, code]
-
-    # each frame's input crosses its level as the frame's track ends; a static input steps early in the track
-    difference = [(0.0, f"{frames[0][0]:.9g}")]
-    for index, (level, slope, _) in enumerate(frames):
-        begin = index * FRAME_CLOCKS * PERIOD + 2e-9
-        sample = (index * FRAME_CLOCKS + 3) * PERIOD
-        start_level = level + slope * (begin + EDGE - sample)
-        end_time = (index + 1) * FRAME_CLOCKS * PERIOD + 1e-9
-        if index:
-            difference.append((begin, difference[-1][1]))
-        difference.append((begin + EDGE, f"{start_level:.9g}"))
-        difference.append((end_time, f"{level + slope * (end_time - sample):.9g}"))
-
-    lines = [
-        *supplies(), *bias(),
-        f"vdiff input_diff 0 {pwl(difference)}",
-        f"binp inp_source 0 v = {INPUT_COMMON_MODE} + v(input_diff)/2",
-        f"binn inn_source 0 v = {INPUT_COMMON_MODE} - v(input_diff)/2",
-        "rinp inp_source vinp 50",
-        "rinn inn_source vinn 50",
-        *logic_line("track", track),
-        *logic_line("hold_top", track),
-        *logic_line("centre", centre),
-    ]
-    for bit, weight in zip((3, 2, 1, 0), (8, 4, 2, 1)):
-        lines += logic_line(f"coarse{bit}", [1 if code & weight else 0 for code in codes])
-    lines += [
-        "xsampler vinp vinn vrefp vrefn vcmt track hold_top coarse3 coarse2 coarse1 coarse0 centre topp topn vdd 0 sampler",
-        *idle_comparator("topp topn outp outn ibias"),
-        "xwire_topp topp 0 cparasitic c=10f",
-        "xwire_topn topn 0 cparasitic c=10f",
-        "cloadp outp 0 0.8p",
-        "cloadn outn 0 0.8p",
-        ".control",
-        "save v(topp) v(topn)",
-        f"tran 0.1n {clocks * PERIOD:.6g} 0 1n",
-        "let top_difference = v(topp) - v(topn)",
-    ]
-    for index in range(len(frames)):
-        lines.append(f"meas tran top_{index} find top_difference at={((index + 1) * FRAME_CLOCKS * PERIOD - 0.2e-9):.6g}")
-    lines.append(".endc")
-    text = run_deck(setting, "sampler_levels", "\n".join(lines))
-    figures = read_figures(text, [f"top_{index}" for index in range(len(frames))])
-    return sampler_from_tops([figures[f"top_{index}"] for index in range(len(frames))])
-
-
-def sampler_from_tops(tops):
-    """k from the two k frames, level errors referred to the input with that k, and the delay from the ramps."""
-    frames = sampler_frames()
-    if len(tops) != len(frames):
-        raise BlockRunError(f"{len(tops)} top-plate readings for {len(frames)} frames")
-    low, high = tops[16], tops[17]
-    k = (low - high) / (K_INPUTS[1] - K_INPUTS[0])
-    if not math.isfinite(k) or k <= 0:
-        raise BlockRunError(f"the sampler gives k = {k}, so the top plates do not follow the input")
-    errors = [top / k + level - dac_level(code) for top, (level, _, code) in zip(tops[:16], frames[:16])]
-    # top = k (DAC - v(t + aperture)), so a rising input reads lower when the sample is taken late
-    rising, falling = tops[18], tops[19]
-    aperture = (falling - rising) / (2 * k * RAMP_SLOPE)
-    return SamplerFigures(k, errors, aperture)
-
-
-# fine_dac: alpha, F0 and the bit steps
+# fine_dac: alpha, F0 and the bit steps (the run is benches/model/fine_steps.sp)
 
 # comparator inputs as load, the 16/0.5 um pair averaged over a clock
 COMPARATOR_LOAD = ("ccomparator_p topp 0 75f", "ccomparator_n topn 0 75f")
 
 BASELINE = {"seg2": 1, "bit2": 1, "offset8": 1, "slope6": 1}
 CLOCK7_CODE = {"bit2": 1, "offset8": 1, "slope6": 1}
-SETTLE = 15.5e-9
-
-
-def fine_steps(setting, output_common_mode, step=0.1):
-    """FineArray referred to the amplifier output, and the top plates' common mode in the fine phase."""
-    first_slot = 9
-    clocks = first_slot + 2 * len(FINE_BITS) + 1
-    reset_top = [1 if clock < 3 or clock == 7 else 0 for clock in range(clocks)]
-    follow = [1 if clock < 8 else 0 for clock in range(clocks)]
-    half = step / 2
-
-    # differential step in clock 4 gives alpha; it returns in clock 7, with the top plates reset
-    rise, back = 4 * PERIOD + 2e-9, 7 * PERIOD + 10e-9
-    positive = pwl([(0, "{amp_cm}"), (rise, "{amp_cm}"), (rise + EDGE, f"{{amp_cm + {half}}}"),
-                    (back, f"{{amp_cm + {half}}}"), (back + EDGE, "{amp_cm}")])
-    negative = pwl([(0, "{amp_cm}"), (rise, "{amp_cm}"), (rise + EDGE, f"{{amp_cm - {half}}}"),
-                    (back, f"{{amp_cm - {half}}}"), (back + EDGE, "{amp_cm}")])
-
-    lines = [
-        f".param amp_cm={output_common_mode:.6g}",
-        *supplies(),
-        f"vinp_source inp_source 0 {positive}",
-        f"vinn_source inn_source 0 {negative}",
-        "rinp inp_source inp 3k",
-        "rinn inn_source inn 3k",
-        *logic_line("reset_top", reset_top),
-        *logic_line("follow", follow),
-    ]
-
-    # each bit inverted alone in clock 9 + 2n, the baseline back in the next clock
-    for number, bit in enumerate(FINE_BITS):
-        base = BASELINE.get(bit, 0)
-        levels = [base] * clocks
-        levels[first_slot + 2 * number] = 1 - base
-        lines += logic_line(bit, levels)
-    lines += [
-        "xfine inp inn vrefp vrefn vcmt follow reset_top " + " ".join(FINE_BITS) + " topp topn vdd 0 fine_dac",
-        "xwire_ampp inp 0 cparasitic c=15f",
-        "xwire_ampn inn 0 cparasitic c=15f",
-        "xwire_finep topp 0 cparasitic c=10f",
-        "xwire_finen topn 0 cparasitic c=10f",
-        *COMPARATOR_LOAD,
-        ".control",
-        "save v(topp) v(topn) v(inp) v(inn)",
-        f"tran 50p {clocks * PERIOD:.6g} 0 1n",
-        "let top_difference = v(topp) - v(topn)",
-        "let input_difference = v(inp) - v(inn)",
-        "let top_common = (v(topp) + v(topn)) / 2",
-        f"meas tran top_before find top_difference at={4 * PERIOD:.6g}",
-        f"meas tran top_after find top_difference at={7 * PERIOD - 1e-9:.6g}",
-        f"meas tran input_before find input_difference at={4 * PERIOD:.6g}",
-        f"meas tran input_after find input_difference at={7 * PERIOD - 1e-9:.6g}",
-        f"meas tran input_sampled find input_difference at={8 * PERIOD:.6g}",
-    ]
-    for clock in range(8, clocks):
-        lines.append(f"meas tran top_{clock} find top_difference at={clock * PERIOD + SETTLE:.6g}")
-    lines += [f"meas tran common_min min top_common from={8 * PERIOD + SETTLE:.6g} to={clocks * PERIOD - 0.2e-9:.6g}",
-              f"meas tran common_max max top_common from={8 * PERIOD + SETTLE:.6g} to={clocks * PERIOD - 0.2e-9:.6g}",
-              ".endc"]
-    text = run_deck(setting, "fine_steps", "\n".join(lines))
-    names = ["top_before", "top_after", "input_before", "input_after", "input_sampled", "common_min", "common_max"]
-    names += [f"top_{clock}" for clock in range(8, clocks)]
-    figures = read_figures(text, names)
-    tops = [figures[f"top_{clock}"] for clock in range(8, clocks)]
-    array = fine_array_from_tops(figures, tops)
-    return array, (figures["common_min"], figures["common_max"])
 
 
 def fine_array_from_tops(figures, tops):
@@ -409,10 +273,19 @@ def fine_array_from_tops(figures, tops):
 
 # comparator input offset
 
-def comparator_offset(setting, common_mode):
-    """Threshold of inp - inn: a coarse staircase over +-10 mV, then a fine one around what it found."""
-    coarse = comparator_threshold(setting, "comparator_coarse", common_mode, 0.0, 10e-3, 1e-3)
-    return comparator_threshold(setting, "comparator_fine", common_mode, coarse, 1e-3, 0.1e-3)
+def comparator_offset(setting, common_mode, phase="fine_phase", near=None):
+    """Threshold of inp - inn: a coarse staircase over +-10 mV, then a fine one around what it found.
+
+    With near (the same comparator's threshold at another common mode) one staircase of 0.2 mV steps over
+    +-2 mV around it is tried first, and the full search runs only if the threshold is not inside it."""
+    if near is not None:
+        try:
+            return comparator_threshold(setting, f"comparator_{phase}_near", common_mode, near, 2e-3, 0.2e-3)
+        except BlockRunError as error:
+            if "never changes" not in str(error):
+                raise
+    rough = comparator_threshold(setting, f"comparator_{phase}_rough", common_mode, 0.0, 10e-3, 1e-3)
+    return comparator_threshold(setting, f"comparator_{phase}", common_mode, rough, 1e-3, 0.1e-3)
 
 
 def comparator_threshold(setting, name, common_mode, centre, span, resolution):
@@ -448,7 +321,7 @@ def comparator_threshold(setting, name, common_mode, centre, span, resolution):
     for clock in range(len(staircase)):
         lines.append(f"meas tran decision_{clock} find v(decision) at={clock * PERIOD + PERIOD - 2e-9:.6g}")
     lines.append(".endc")
-    text = run_deck(setting, name, "\n".join(lines))
+    text = run_deck(setting, name, "\n".join(lines), "core")
     figures = read_figures(text, [f"decision_{clock}" for clock in range(len(staircase))])
     decisions = [figures[f"decision_{clock}"] > setting.vdd / 2 for clock in range(len(staircase))]
     rising = ramp_threshold(levels, decisions[:count])
@@ -493,7 +366,7 @@ def comparator_timing(setting, common_mode, offset, period):
                      f"targ v(decision) val={setting.vdd / 2:.6g} td={clock * period + period / 2:.6g} cross=1")
     lines.append(".endc")
     name = f"comparator_timing_{round(1e-6 / period)}mhz"
-    text = run_deck(setting, name, "\n".join(lines))
+    text = run_deck(setting, name, "\n".join(lines), "core")
     figures = read_figures(text, [f"delay_{clock}" for clock in range(1, len(TIMING_INPUTS))])
     delays = [figures[f"delay_{clock}"] for clock in range(1, len(TIMING_INPUTS))]
     return timing_from_delays(delays, period)
@@ -512,10 +385,7 @@ def timing_from_delays(delays, period):
     return slow, regeneration
 
 
-# amplifier settling into the fine array
-
-SETTLING_STEP = 0.01
-
+# the amplifier loaded by the fine array
 
 def amplifier_into_fine_array(difference, reset_top_lines):
     """The core's amplifier driven differentially around vcmt, its comparator idle, loaded by fine_dac as in the
@@ -542,35 +412,6 @@ def amplifier_into_fine_array(difference, reset_top_lines):
         *COMPARATOR_LOAD,
     ]
     return lines
-
-
-def amp_settling(setting, output_common_mode):
-    """Effective time constant of the amplifier loaded by fine_dac, from a 10 mV step read after 10.4 ns."""
-    step_time = 5e-9
-    read_after = 10.4e-9
-    difference = pwl([(0, "0"), (step_time, "0"), (step_time + EDGE, f"{SETTLING_STEP}")])
-    lines = amplifier_into_fine_array(difference, fixed_line("reset_top", True))
-    lines += [
-        ".control",
-        "save v(outp) v(outn)",
-        "tran 20p 80n 0 0.5n",
-        "let output_difference = v(outp) - v(outn)",
-        f"meas tran before find output_difference at={step_time:.6g}",
-        f"meas tran early find output_difference at={step_time + EDGE / 2 + read_after:.6g}",
-        "meas tran final find output_difference at=79n",
-        ".endc",
-    ]
-    text = run_deck(setting, "amp_settling", "\n".join(lines))
-    figures = read_figures(text, ["before", "early", "final"])
-    return settling_time_constant(figures["before"], figures["early"], figures["final"], read_after)
-
-
-def settling_time_constant(before, early, final, elapsed):
-    swing = final - before
-    left = (final - early) / swing if swing else float("nan")
-    if not math.isfinite(left) or not 0 < left < 1:
-        raise BlockRunError(f"the amplifier step leaves {left!r} of itself after {elapsed:.3g} s")
-    return elapsed / math.log(1 / left)
 
 
 # noise from .noise
@@ -625,7 +466,7 @@ def noise_figures(setting, comparator_bandwidth, comparator_common_mode):
         "wrdata comparator_noise.dat inoise_spectrum",
         ".endc",
     ]
-    text = run_deck(setting, "noise", "\n".join(lines))
+    text = run_deck(setting, "noise", "\n".join(lines), "core")
     amplifier = read_figures(text, ["onoise_total"])["onoise_total"]
     frequency, density = read_table(setting.folder / "comparator_noise.dat", 1)
     comparator = math.sqrt(integrate_below(frequency, [value ** 2 for value in density], comparator_bandwidth))
@@ -649,47 +490,10 @@ def integrate_below(frequency, power, limit):
     return total
 
 
-# everything the model takes
+# sampled kT/C
 
 BOLTZMANN = 1.380649e-23
 COARSE_SAMPLING_CAP = 1.6e-12
-
-
-@dataclass(frozen=True)
-class ModelFigures:
-    curve: AmpCurve
-    sampler: SamplerFigures
-    fine: FineArray
-    fine_common_mode: tuple
-    comparator_offset: float
-    timing: dict
-    tau: float
-    noise_amplifier: float
-    noise_comparator: float
-    noise_sampled: float
-    temperature: float
-
-
-def characterise(setting, periods=(PERIOD,)):
-    """Every block run the model needs, in order, each feeding the next its operating point."""
-    curve = amp_curve(setting)
-    sampler = sampler_levels(setting)
-    array, common = fine_steps(setting, curve.output_common_mode)
-    middle = (common[0] + common[1]) / 2
-    offset = comparator_offset(setting, middle)
-    timing = {period: comparator_timing(setting, middle, offset, period) for period in periods}
-    tau = amp_settling(setting, curve.output_common_mode)
-    noise_amplifier, noise_comparator = noise_figures(setting, 1 / (2 * max(decide for decide, _ in timing.values())), middle)
-    temperature = setting.temperature
-    noise_sampled = math.sqrt(2 * BOLTZMANN * (273.15 + temperature) / COARSE_SAMPLING_CAP)
-    return ModelFigures(curve, sampler, array, common, offset, timing, tau, noise_amplifier, noise_comparator,
-                        noise_sampled, temperature)
-
-
-def equations_model(figures):
-    """The block figures as the calibration equations take them."""
-    errors = {code: error for code, error in enumerate(figures.sampler.level_errors)}
-    return Model(figures.curve.u, figures.curve.a, figures.sampler.k, errors, figures.fine, figures.comparator_offset)
 
 
 # residue_amp at the fine sample, loaded by fine_dac
@@ -719,6 +523,6 @@ def amp_at_fine_sample(setting, points, coarse_step):
     for index in range(len(points)):
         lines.append(f"meas tran point_{index} find output_difference at={(lead + 2 * index + 2) * PERIOD - 0.2e-9:.6g}")
     lines.append(".endc")
-    text = run_deck(setting, "amp_fine_sample", "\n".join(lines))
+    text = run_deck(setting, "amp_fine_sample", "\n".join(lines), "core")
     figures = read_figures(text, [f"point_{index}" for index in range(len(points))])
     return [figures[f"point_{index}"] for index in range(len(points))]

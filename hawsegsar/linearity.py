@@ -21,6 +21,7 @@ class Linearity:
     dnl_min_lsb: float
     dnl_max_lsb: float
     offset_lsb: float
+    msb_transition_error_lsb: float
     gain_error_lsb: float
     missing_codes: list
 
@@ -75,10 +76,12 @@ def code_density_transitions(levels, codes):
 def linearity(transitions):
     """INL, DNL, offset and gain error from the transition levels {k: T[k]}, k = 1..1023, in LSB.
 
-    INL and DNL use the end-point line through T[1] and T[1023]. The offset is read at the mid-scale
-    transition T[512], which is the differential zero, and is positive when that transition comes late.
-    The gain error is the span T[1023] - T[1] less its ideal 1022 LSB. A code of zero or negative width is
-    missing. Of equal INL magnitudes the first is kept.
+    INL and DNL use the end-point line through T[1] and T[1023]. The offset is that of the least-squares
+    line through every transition, read at mid-scale (k = 512, the differential zero), and is positive when
+    the converter's transitions come late. The mid-scale transition's own error T[512] - 512 is kept beside
+    it, because calibration pins that one transition to its endpoint input. The gain error is the span
+    T[1023] - T[1] less its ideal 1022 LSB. A code of zero or negative width is missing. Of equal INL
+    magnitudes the first is kept.
     """
     if not isinstance(transitions, Mapping):
         raise MeasurementError("the transitions must be given by code, as {k: T[k]}")
@@ -101,6 +104,7 @@ def linearity(transitions):
     widths = [upper - lower for lower, upper in zip(levels, levels[1:])]
     dnl = [width / step - 1 for width in widths]
     missing = [code for code, width in enumerate(widths, 1) if width <= 0]
+    slope, intercept = numpy.polyfit(numpy.arange(1, FULL_SCALE_CODES), levels, 1)
 
     return Linearity(
         inl=inl,
@@ -108,7 +112,8 @@ def linearity(transitions):
         inl_max_lsb=max(inl, key=abs),
         dnl_min_lsb=min(dnl),
         dnl_max_lsb=max(dnl),
-        offset_lsb=levels[MID_SCALE - 1] - MID_SCALE,
+        offset_lsb=float(intercept + slope * MID_SCALE - MID_SCALE),
+        msb_transition_error_lsb=levels[MID_SCALE - 1] - MID_SCALE,
         gain_error_lsb=span - (TOP_CODE - 1),
         missing_codes=missing,
     )

@@ -28,19 +28,23 @@ class ModelRunError(BlockRunError):
 
 def parameter_text(figures, period, overrides=None):
     """The model's parameter file for one clock period. overrides replace named scalars (directed cases)."""
-    timing = figures.timing.get(period)
-    if timing is None:
-        raise ModelRunError(f"no comparator timing for a {period * 1e9:.3f} ns clock")
-    decide, regeneration = timing
+    clock = figures.clocks.get(period)
+    if clock is None:
+        raise ModelRunError(f"no block runs at a {period * 1e9:.3f} ns clock")
+    decide, regeneration = clock.timing
     kelvin = 273.15 + figures.temperature
-    fine_ktc = math.sqrt(2 * BOLTZMANN * kelvin / FINE_SAMPLING_CAP) / figures.fine.alpha
+    fine_ktc = math.sqrt(2 * BOLTZMANN * kelvin / FINE_SAMPLING_CAP) / clock.fine.alpha
+    coarse, fine = clock.coarse_settling, clock.fine_settling
     scalars = {
-        "k": figures.sampler.k,
-        "aperture_delay": figures.sampler.aperture_delay,
-        "alpha": figures.fine.alpha,
-        "f0": figures.fine.f0,
-        "tau": figures.tau,
-        "comparator_offset": figures.comparator_offset,
+        "k": clock.sampler.k,
+        "alpha": clock.fine.alpha,
+        "f0": clock.fine.f0,
+        "tau_fine": fine.tau_fine_sample,
+        "tau_coarse": coarse.tau,
+        "tau_saturated": coarse.tau_saturated,
+        "saturated_swing": coarse.saturated_swing,
+        "comparator_offset_coarse": figures.comparator_offset_coarse,
+        "comparator_offset_fine": figures.comparator_offset_fine,
         "decide_at_1mv": decide,
         "regeneration": regeneration,
         "noise_sampled": figures.noise_sampled,
@@ -52,10 +56,18 @@ def parameter_text(figures, period, overrides=None):
             raise ModelRunError(f"no model parameter {name}")
         scalars[name] = value
     lines = [f"{name} {value:.9g}" for name, value in scalars.items()]
-    lines += [f"level_error {code} {error:.9g}" for code, error in enumerate(figures.sampler.level_errors)]
+    for code in range(16):
+        points = clock.sampler.points.get(code)
+        if not points:
+            raise ModelRunError(f"no sampling error for coarse code {code}")
+        lines += [f"level_point {code} {volts:.9g} {error:.9g}" for volts, error in points]
+
+    # the track delay only acts on a moving input, and the model refuses one without it
+    if figures.tone is not None:
+        lines += [f"track_delay {order} {value:.9g}" for order, value in enumerate(figures.tone.aperture)]
     for name in FINE_BITS:
         kind, bit = _STEP_NAME.match(name).groups()
-        lines.append(f"{kind}_step {bit} {figures.fine.steps[name]:.9g}")
+        lines.append(f"{kind}_step {bit} {clock.fine.steps[name]:.9g}")
     lines += [f"amp {u:.9g} {a:.9g}" for u, a in zip(figures.curve.u, figures.curve.a)]
     for line in lines:
         if not all(math.isfinite(float(word)) for word in line.split()[1:]):
@@ -178,9 +190,9 @@ def volts_to_level(volts):
     return volts / LSB_VOLTS + FULL_SCALE_CODES / 2
 
 
-def amplifier_text(curve, tau):
-    """A parameter file with the amplifier curve and its time constant alone."""
-    lines = [f"tau {tau:.9g}"] + [f"amp {u:.9g} {a:.9g}" for u, a in zip(curve.u, curve.a)]
+def amplifier_text(curve, tau_fine):
+    """A parameter file with the amplifier curve and its fine-sample time constant alone."""
+    lines = [f"tau_fine {tau_fine:.9g}"] + [f"amp {u:.9g} {a:.9g}" for u, a in zip(curve.u, curve.a)]
     return "\n".join(lines) + "\n"
 
 

@@ -129,3 +129,78 @@ def walden_fom(power_watts, enob, sample_rate):
     enob = _positive(enob, "ENOB")
     sample_rate = _positive(sample_rate, "sample rate")
     return power_watts / (2 ** enob * sample_rate)
+
+
+SHORTEST_HELD_RECORD = 16
+
+
+@dataclass(frozen=True)
+class HarmonicFigures:
+    """Harmonic levels in dBc (negative) and their bins after folding, keyed by order. sfdr_dbc is the signal
+    over the largest spur of any bin, so it is positive."""
+    levels_dbc: dict
+    bins: dict
+    sfdr_dbc: float
+    spur_bin: int
+
+
+def folded_bin(order, cycles, samples):
+    """The bin in 0..N/2 that harmonic order of a tone in bin cycles lands in after sampling."""
+    position = order * cycles % samples
+    return min(position, samples - position)
+
+
+def harmonic_figures(record, cycles, harmonics=(2, 3)):
+    """Harmonic distortion and SFDR of a coherent record of a sampled sine, in volts or any other unit.
+
+    The mean is removed and no window is applied. Every harmonic must fold into a bin of its own, away from
+    DC and the signal, and at least 99 % of the record's AC power must be in the signal bin."""
+    try:
+        values = numpy.asarray(record, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasurementError("the record is not a list of numbers") from None
+    if values.ndim != 1:
+        raise MeasurementError("the record must be a single list of samples")
+    samples = len(values)
+    if samples < SHORTEST_HELD_RECORD:
+        raise MeasurementError(f"a record of {samples} samples is shorter than {SHORTEST_HELD_RECORD}")
+    if not numpy.all(numpy.isfinite(values)):
+        raise MeasurementError(f"sample {float(values[~numpy.isfinite(values)][0])} is not a finite number")
+    cycles = _whole(cycles, "cycle count")
+    if not 1 <= cycles < samples / 2:
+        raise MeasurementError(f"{cycles} cycles is not between 1 and half of {samples} samples")
+    if math.gcd(cycles, samples) != 1:
+        raise MeasurementError(f"{cycles} cycles share a factor with {samples} samples, so the record is not coherent")
+
+    # each harmonic's own bin
+    orders = [_whole(order, "harmonic order") for order in harmonics]
+    if not orders or len(set(orders)) != len(orders) or min(orders) < 2:
+        raise MeasurementError(f"harmonics {list(harmonics)} must be distinct orders of 2 or more")
+    bins = {order: folded_bin(order, cycles, samples) for order in orders}
+    taken = {0: "DC", cycles: "the signal"}
+    for order, place in bins.items():
+        if place in taken:
+            raise MeasurementError(f"harmonic {order} folds into bin {place}, which holds {taken[place]}")
+        taken[place] = f"harmonic {order}"
+
+    # single-sided power per bin
+    spectrum = numpy.fft.rfft(values - values.mean())
+    power = 2 * numpy.abs(spectrum) ** 2 / samples ** 2
+    if samples % 2 == 0:
+        power[-1] /= 2
+
+    signal = power[cycles]
+    others = power[1:].copy()
+    others[cycles - 1] = 0.0
+    if not signal > 0 or others.sum() > 0.01 * signal:
+        raise MeasurementError(f"bin {cycles} holds less than 99 % of the record's power, so it is not a coherent tone")
+    spur_bin = int(numpy.argmax(others)) + 1
+    levels = {order: power[place] for order, place in bins.items()}
+    if others[spur_bin - 1] == 0 or min(levels.values()) == 0:
+        raise MeasurementError("a harmonic bin is exactly zero, so the record is not a sampled signal")
+    return HarmonicFigures(
+        levels_dbc={order: 10 * math.log10(level / signal) for order, level in levels.items()},
+        bins=bins,
+        sfdr_dbc=10 * math.log10(signal / others[spur_bin - 1]),
+        spur_bin=spur_bin,
+    )

@@ -21,17 +21,22 @@ module analog_model (
     output logic       decision
 );
 
-    localparam int MAX_POINTS = 1024;
+    localparam int MAX_POINTS = 2048;
+    localparam int MAX_LEVEL_POINTS = 4;
 
     // amplifier DC curve A(u), differential volts
     real amp_u [MAX_POINTS];
     real amp_a [MAX_POINTS];
     int  amp_points = 0;
 
-    // sampler: top plates = k * (DAC + level_error(c) - v(t + aperture_delay))
+    // Sampler: top plates = k * (DAC - v_s + e(c, v_s)), with v_s = v + (t0 + t1 v + t2 v^2) dv/dt. The error
+    // e is read at the fine sample after each code's own trial sequence, at a few inputs per code.
     real k = 0.0;
-    real level_error [16];
-    real aperture_delay = 0.0;
+    real level_input [16][MAX_LEVEL_POINTS];
+    real level_error [16][MAX_LEVEL_POINTS];
+    int  level_points [16];
+    real track_delay [3];
+    bit  track_delay_given = 1'b0;
 
     // fine array: F = f0 - sum(bit * step), read by the comparator as alpha * (F - A)
     real alpha = 0.0;
@@ -41,9 +46,16 @@ module analog_model (
     real offset_step [9];
     real slope_step [7];
 
-    // amplifier settling and comparator
-    real tau = 0.0;
-    real comparator_offset = 0.0;
+    // Amplifier settling. In the coarse decisions the fine top plates float, and a step that starts in
+    // saturation settles with its own time constant; the fine sample is taken with the top plates reset.
+    real tau_coarse = 0.0;
+    real tau_saturated = 0.0;
+    real saturated_swing = 0.0;
+    real tau_fine = 0.0;
+
+    // comparator, whose offset differs between the coarse and the fine common mode
+    real comparator_offset_coarse = 0.0;
+    real comparator_offset_fine = 0.0;
     real decide_at_1mv = 0.0;
     real regeneration = 0.0;
     real half_period = 15.625e-9;
@@ -84,10 +96,10 @@ module analog_model (
         half_period = period / 2.0;
     endtask
 
-    // amplifier_only reads the curve and tau alone, for comparisons of the amplifier with the core
+    // amplifier_only reads the curve and tau_fine alone, for comparisons of the amplifier with the core
     task automatic load(input string path, input longint unsigned seed, input bit with_noise,
                         input bit amplifier_only = 1'b0);
-        int fd, n, index, scalars, levels, steps;
+        int fd, n, index, scalars, levels, steps, delays, settling;
         string key;
         real value, second;
 
@@ -97,6 +109,10 @@ module analog_model (
         scalars = 0;
         levels = 0;
         steps = 0;
+        delays = 0;
+        settling = 0;
+        for (int c = 0; c < 16; c++)
+            level_points[c] = 0;
         while (!$feof(fd)) begin
             n = $fscanf(fd, "%s", key);
             if (n != 1)
@@ -110,14 +126,24 @@ module analog_model (
                 amp_u[amp_points] = value;
                 amp_a[amp_points] = second;
                 amp_points++;
-            end else if (key == "level_error" || key == "seg_step" || key == "bit_step" || key == "offset_step"
-                         || key == "slope_step") begin
+            end else if (key == "level_point") begin
+                n = $fscanf(fd, "%d %g %g", index, value, second);
+                if (n != 3 || index < 0 || index > 15 || level_points[index] >= MAX_LEVEL_POINTS)
+                    fail("bad level point");
+                if (level_points[index] > 0 && value <= level_input[index][level_points[index] - 1])
+                    fail("a code's level points must rise in input");
+                level_input[index][level_points[index]] = value;
+                level_error[index][level_points[index]] = second;
+                level_points[index]++;
+                levels |= 1 << index;
+            end else if (key == "seg_step" || key == "bit_step" || key == "offset_step" || key == "slope_step"
+                         || key == "track_delay") begin
                 n = $fscanf(fd, "%d %g", index, value);
                 if (n != 2)
                     fail({"bad line of ", key});
-                if (key == "level_error" && index >= 0 && index < 16) begin
-                    level_error[index] = value;
-                    levels |= 1 << index;
+                if (key == "track_delay" && index >= 0 && index < 3) begin
+                    track_delay[index] = value;
+                    delays |= 1 << index;
                 end else if (key == "seg_step" && index >= 0 && index < 3) begin
                     seg_step[index] = value;
                     steps |= 1 << index;
@@ -137,11 +163,14 @@ module analog_model (
                 if (n != 1)
                     fail({"no value for ", key});
                 if (key == "k") begin k = value; scalars |= 1; end
-                else if (key == "aperture_delay") begin aperture_delay = value; scalars |= 2; end
+                else if (key == "comparator_offset_coarse") begin comparator_offset_coarse = value; scalars |= 2; end
                 else if (key == "alpha") begin alpha = value; scalars |= 4; end
                 else if (key == "f0") begin f0 = value; scalars |= 8; end
-                else if (key == "tau") begin tau = value; scalars |= 16; end
-                else if (key == "comparator_offset") begin comparator_offset = value; scalars |= 32; end
+                else if (key == "tau_fine") begin tau_fine = value; scalars |= 16; end
+                else if (key == "tau_coarse") begin tau_coarse = value; settling |= 1; end
+                else if (key == "tau_saturated") begin tau_saturated = value; settling |= 2; end
+                else if (key == "saturated_swing") begin saturated_swing = value; settling |= 4; end
+                else if (key == "comparator_offset_fine") begin comparator_offset_fine = value; scalars |= 32; end
                 else if (key == "decide_at_1mv") begin decide_at_1mv = value; scalars |= 64; end
                 else if (key == "regeneration") begin regeneration = value; scalars |= 128; end
                 else if (key == "noise_sampled") begin noise_sampled = value; scalars |= 256; end
@@ -154,12 +183,16 @@ module analog_model (
 
         // every figure is needed
         if (amplifier_only) begin
-            if (amp_points < 2 || tau <= 0.0)
-                fail({path, " lacks the amplifier curve or tau"});
-        end else if (scalars != 2047 || levels != 16'hffff || steps != 23'h7fffff)
-            fail($sformatf("%s lacks figures (scalars %h, levels %h, steps %h)", path, scalars, levels, steps));
-        else if (amp_points < 2 || k <= 0.0 || alpha <= 0.0 || tau <= 0.0 || regeneration <= 0.0)
-            fail("the amplifier curve, k, alpha, tau and the regeneration time constant must be given and positive");
+            if (amp_points < 2 || tau_fine <= 0.0)
+                fail({path, " lacks the amplifier curve or tau_fine"});
+        end else if (scalars != 2047 || levels != 16'hffff || steps != 23'h7fffff || settling != 7
+                     || !(delays == 0 || delays == 7))
+            fail($sformatf("%s lacks figures (scalars %h, levels %h, steps %h, settling %h, delays %h)", path,
+                           scalars, levels, steps, settling, delays));
+        else if (amp_points < 2 || k <= 0.0 || alpha <= 0.0 || tau_fine <= 0.0 || tau_coarse <= 0.0
+                 || tau_saturated <= 0.0 || saturated_swing <= 0.0 || regeneration <= 0.0)
+            fail("the amplifier curve, k, alpha, the time constants and the saturated swing must be positive");
+        track_delay_given = delays == 7;
 
         state = seed ^ 64'h9e3779b97f4a7c15;
         if (state == 0)
@@ -186,9 +219,24 @@ module analog_model (
         return amp_a[low] + (amp_a[high] - amp_a[low]) * (u - amp_u[low]) / (amp_u[high] - amp_u[low]);
     endfunction
 
+    // sampling error of a code at an input, linear between its points and held past the end ones
+    function automatic real sampling_error(input logic [3:0] code, input real v);
+        int last;
+        last = level_points[code] - 1;
+        if (v <= level_input[code][0])
+            return level_error[code][0];
+        if (v >= level_input[code][last])
+            return level_error[code][last];
+        for (int i = 1; i <= last; i++)
+            if (v < level_input[code][i])
+                return level_error[code][i - 1] + (level_error[code][i] - level_error[code][i - 1])
+                       * (v - level_input[code][i - 1]) / (level_input[code][i] - level_input[code][i - 1]);
+        return level_error[code][last];
+    endfunction
+
     // coarse DAC, differential, with the centre half-unit
     function automatic real dac(input logic [3:0] code, input logic with_centre);
-        return 0.1 * code - 0.8 + (with_centre ? 0.05 : 0.0) + level_error[code];
+        return 0.1 * code - 0.8 + (with_centre ? 0.05 : 0.0);
     endfunction
 
     // fine array level; a rising code lowers F
@@ -202,14 +250,20 @@ module analog_model (
         return f0 - total;
     endfunction
 
-    // fraction of a step still unsettled after t, with the amplifier's time constant
-    function automatic real unsettled(input real t);
-        return $exp(-t / tau);
+    // amplifier output at a coarse decision, half a clock after its input stepped; the time constant runs from
+    // tau_coarse for a vanishing step to tau_saturated for a step of saturated_swing or more
+    function automatic real coarse_decision_output(input real u_now, input real u_earlier);
+        real swing, share;
+        swing = amplifier(u_earlier) - amplifier(u_now);
+        share = $abs(swing) / saturated_swing;
+        if (share > 1.0)
+            share = 1.0;
+        return amplifier(u_now) + $exp(-half_period / (tau_coarse + (tau_saturated - tau_coarse) * share)) * swing;
     endfunction
 
     // amplifier output at the fine sample, after one clock of settling from the clock before
     function automatic real fine_sample_output(input real u_now, input real u_earlier);
-        return amplifier(u_now) + unsettled(2.0 * half_period) * (amplifier(u_earlier) - amplifier(u_now));
+        return amplifier(u_now) + $exp(-2.0 * half_period / tau_fine) * (amplifier(u_earlier) - amplifier(u_now));
     endfunction
 
     // state of the frame
@@ -235,9 +289,13 @@ module analog_model (
     always @(negedge clk) begin
         #0.001;
 
-        // sampling: the bottom plates open a little after track falls
-        if (track_before && !track)
-            sampled = vin + aperture_delay * vin_slope + draw(noise_sampled);
+        // sampling: the gates lag the input by a delay that follows their on-resistance
+        if (track_before && !track) begin
+            if (vin_slope != 0.0 && !track_delay_given)
+                fail("a moving input needs the sampler's track delay");
+            sampled = vin + (track_delay[0] + track_delay[1] * vin + track_delay[2] * vin * vin) * vin_slope
+                      + draw(noise_sampled);
+        end
 
         // top-plate releases: the first stores A(0), the one at the end of the transfer clock is the fine sample
         if (reset_top_before && !reset_top) begin
@@ -260,16 +318,16 @@ module analog_model (
             u = 0.0;
         end else begin
             u_before = u;
-            u = k * (dac(coarse, centre) - sampled);
+            u = k * (dac(coarse, centre) - sampled + sampling_error(coarse, sampled));
         end
 
         if (follow) begin
-            a_now = amplifier(u) + unsettled(half_period) * (amplifier(u_before) - amplifier(u));
+            a_now = coarse_decision_output(u, u_before);
             difference = alpha * (a_now - a_reference);
         end else begin
             difference = alpha * (fine_level(seg, fine_bit, offset, slope) - a_fine);
         end
-        overdrive = difference - comparator_offset + draw(noise_comparator);
+        overdrive = difference - (follow ? comparator_offset_coarse : comparator_offset_fine) + draw(noise_comparator);
         decide_time = decide_at_1mv + regeneration * $ln(1.0e-3 / ($abs(overdrive) + 1.0e-15));
         if (decide_time < half_period)
             decision <= overdrive > 0.0;

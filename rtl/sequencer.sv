@@ -57,6 +57,7 @@ module sequencer (
     // calibration registers
     logic [8:0]  offset_code [8];  // offset binary, o + 256
     logic [5:0]  slope_code [8];   // two's complement
+    logic [7:0]  offset_mask;
     logic [7:0]  slope_mask;
 
     // frame length: 8 clocks before the fine search, its steps, one clock out
@@ -86,16 +87,19 @@ module sequencer (
     logic [8:0] resolved;
     assign resolved = keep ? trial : (trial & ~mask);
 
-    // next segment after the calibration frame just finished
-    function automatic logic [3:0] next_slope_segment(input logic [2:0] after, input logic first, input logic [7:0] wanted);
-        next_slope_segment = 4'd8;
+    // next masked segment after the one just calibrated, or after none; 8 when there is none
+    function automatic logic [3:0] next_segment(input logic [2:0] after, input logic first, input logic [7:0] wanted);
+        next_segment = 4'd8;
         for (int s = 7; s >= 0; s--)
             if (wanted[s] && (first || s > after))
-                next_slope_segment = 4'(s);
+                next_segment = 4'(s);
     endfunction
 
-    logic [3:0] slope_next;
-    assign slope_next = next_slope_segment(cal_segment, kind == CAL_OFFSET, slope_mask);
+    logic [3:0] offset_first, offset_next, slope_first, slope_next;
+    assign offset_first = next_segment(3'd0, 1'b1, offset_mask);
+    assign offset_next  = next_segment(cal_segment, 1'b0, offset_mask);
+    assign slope_first  = next_segment(3'd0, 1'b1, slope_mask);
+    assign slope_next   = next_segment(cal_segment, kind == CAL_OFFSET, slope_mask);
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -114,6 +118,7 @@ module sequencer (
             code          <= '0;
             valid         <= 1'b0;
             rail          <= 1'b0;
+            offset_mask   <= 8'hff;
             slope_mask    <= 8'hff;
             for (int s = 0; s < 8; s++) begin
                 offset_code[s] <= 9'd256;
@@ -131,6 +136,8 @@ module sequencer (
                     slope_code[load_addr[2:0]] <= load_data[5:0];
                 else if (load_addr == 5'd16)
                     slope_mask <= load_data[7:0];
+                else if (load_addr == 5'd17)
+                    offset_mask <= load_data[7:0];
             end
 
             case (state)
@@ -140,11 +147,18 @@ module sequencer (
                     cal_point <= NO_POINT;
                     if (start && !start_previous && mode) begin
                         rail          <= 1'b0;
-                        kind          <= CAL_OFFSET;
-                        cal_segment   <= '0;
-                        cal_point     <= 4'd0;
                         start_was_low <= 1'b0;
-                        state         <= WAIT;
+                        if (offset_first != 4'd8) begin
+                            kind        <= CAL_OFFSET;
+                            cal_segment <= offset_first[2:0];
+                            cal_point   <= offset_first;
+                            state       <= WAIT;
+                        end else if (slope_first != 4'd8) begin
+                            kind        <= CAL_SLOPE;
+                            cal_segment <= slope_first[2:0];
+                            cal_point   <= slope_first + 4'd1;
+                            state       <= WAIT;
+                        end
                     end else if (start && !mode) begin
                         kind        <= CONVERT;
                         clock_index <= '0;
@@ -239,9 +253,9 @@ module sequencer (
                         if (kind == CONVERT) begin
                             if (!start || mode)
                                 state <= IDLE;
-                        end else if (kind == CAL_OFFSET && cal_segment != 3'd7) begin
-                            cal_segment   <= cal_segment + 3'd1;
-                            cal_point     <= {1'b0, cal_segment + 3'd1};
+                        end else if (kind == CAL_OFFSET && offset_next != 4'd8) begin
+                            cal_segment   <= offset_next[2:0];
+                            cal_point     <= offset_next;
                             start_was_low <= 1'b0;
                             state         <= WAIT;
                         end else if (slope_next != 4'd8) begin

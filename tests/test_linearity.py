@@ -66,7 +66,8 @@ def test_wide_code_gives_dnl_and_inl():
     assert result.inl[299] == pytest.approx(0, abs=1e-9)
     assert result.inl_max_lsb == pytest.approx(0.5, abs=1e-9)
     assert (result.dnl_min_lsb, result.dnl_max_lsb) == pytest.approx((-0.5, 0.5), abs=1e-9)
-    assert result.offset_lsb == pytest.approx(0, abs=1e-9)
+    assert result.msb_transition_error_lsb == pytest.approx(0, abs=1e-9)
+    assert result.offset_lsb == pytest.approx(0, abs=2e-3)
     assert result.missing_codes == []
 
 
@@ -85,6 +86,7 @@ def test_offset_sign(shift, offset):
     levels = ramp(0.1)
     result = linearity(code_density_transitions(levels, quantise(levels + shift)))
     assert result.offset_lsb == pytest.approx(offset, abs=1e-6)
+    assert result.msb_transition_error_lsb == pytest.approx(offset, abs=1e-6)
     assert result.gain_error_lsb == pytest.approx(0, abs=1e-6)
     assert result.inl_max_lsb == pytest.approx(0, abs=1e-6)
 
@@ -93,8 +95,28 @@ def test_gain_error_and_offset_of_a_stretched_line():
     result = linearity({code: 1 + (code - 1) * 1.002 for code in range(1, 1024)})
     assert result.gain_error_lsb == pytest.approx(2.044, abs=1e-9)
     assert result.offset_lsb == pytest.approx(1.022, abs=1e-9)
+    assert result.msb_transition_error_lsb == pytest.approx(1.022, abs=1e-9)
     assert max(map(abs, result.inl)) < 1e-9
     assert max(map(abs, result.dnl)) < 1e-9
+
+
+@pytest.mark.parametrize("moved, other", [(0.6, -0.2), (-0.2, 0.6)])
+def test_offset_reads_the_line_not_the_pinned_transition(moved, other):
+    # T[512] alone moved by one amount, every other transition by another: the line follows the others
+    transitions = {code: code + other for code in range(1, 1024)}
+    transitions[512] = 512 + moved
+    result = linearity(transitions)
+    assert result.msb_transition_error_lsb == pytest.approx(moved, abs=1e-9)
+    assert result.offset_lsb == pytest.approx(other + (moved - other) / 1023, abs=1e-6)
+
+
+def test_offset_of_a_tilted_line_is_read_at_mid_scale():
+    # 0.4 LSB late at mid-scale with 3 LSB of gain error, and a bow of 0.5 LSB whose mean (1/pi) the line keeps
+    transitions = {code: code + 0.4 + 3.0 * (code - 512) / 1022 + 0.5 * math.sin(math.pi * (code - 1) / 1022)
+                   for code in range(1, 1024)}
+    result = linearity(transitions)
+    assert result.offset_lsb == pytest.approx(0.4 + 1 / math.pi, abs=2e-3)
+    assert result.msb_transition_error_lsb == pytest.approx(0.9, abs=1e-5)
 
 
 @pytest.mark.parametrize("codes, transition", [

@@ -5,47 +5,9 @@ import math
 import pytest
 
 from hawsegsar import blockruns
-from hawsegsar.blockruns import (K_INPUTS, RAMP_SLOPE, BlockRunError, dac_level, integrate_below, sampler_frames,
-                                 sampler_from_tops, settling_time_constant, timing_from_delays)
+from hawsegsar.blockruns import BlockRunError, Setting, block_seed, integrate_below, run_deck, timing_from_delays
 from hawsegsar.model import ModelRunError, loads_text, read_calibration, read_codes
 from hawsegsar.model import Calibration
-
-
-def tops_for(k, level_errors, aperture):
-    """Top-plate readings of an ideal sampler: k (DAC + error - v(t + aperture))."""
-    tops = []
-    for level, slope, code in sampler_frames():
-        tops.append(k * (dac_level(code) + level_errors[code] - (level + slope * aperture)))
-    return tops
-
-
-# sampler
-
-def test_sampler_figures_come_back():
-    errors = [0.001 * (code - 8) for code in range(16)]
-    figures = sampler_from_tops(tops_for(0.84, errors, 150e-12))
-    assert figures.k == pytest.approx(0.84, rel=1e-9)
-    assert figures.aperture_delay == pytest.approx(150e-12, rel=1e-6)
-    # each code's error keeps its own sign and size
-    assert figures.level_errors == pytest.approx(errors, abs=1e-12)
-
-
-def test_sampler_late_and_early_samples_differ_in_sign():
-    assert sampler_from_tops(tops_for(0.84, [0.0] * 16, -80e-12)).aperture_delay == pytest.approx(-80e-12, rel=1e-6)
-
-
-def test_sampler_that_does_not_follow_fails():
-    tops = tops_for(0.84, [0.0] * 16, 0.0)
-    tops[16], tops[17] = tops[17], tops[16]
-    with pytest.raises(BlockRunError):
-        sampler_from_tops(tops)
-    with pytest.raises(BlockRunError):
-        sampler_from_tops(tops[:-1])
-
-
-def test_ramp_slope_is_the_tone_at_zero_crossing():
-    assert RAMP_SLOPE == pytest.approx(2 * math.pi * 0.98e6 * 0.713, rel=1e-3)
-    assert K_INPUTS[1] - K_INPUTS[0] == pytest.approx(0.05)
 
 
 # comparator timing
@@ -71,23 +33,6 @@ def test_timing_that_cannot_be_read_fails():
         timing_from_delays([1e-9] * 4 + [2e-9] * 4, 31.25e-9)
     with pytest.raises(BlockRunError):
         timing_from_delays([], 31.25e-9)
-
-
-# amplifier settling
-
-def test_settling_known_answer():
-    tau = 2.2e-9
-    early = 0.04 * (1 - math.exp(-10.4e-9 / tau))
-    assert settling_time_constant(0.0, early, 0.04, 10.4e-9) == pytest.approx(tau, rel=1e-9)
-    # a falling step gives the same tau
-    assert settling_time_constant(0.04, 0.04 - early, 0.0, 10.4e-9) == pytest.approx(tau, rel=1e-9)
-
-
-def test_settling_that_overshoots_or_never_moves_fails():
-    with pytest.raises(BlockRunError):
-        settling_time_constant(0.0, 0.05, 0.04, 10.4e-9)
-    with pytest.raises(BlockRunError):
-        settling_time_constant(0.0, 0.0, 0.0, 10.4e-9)
 
 
 # noise integral
@@ -154,3 +99,31 @@ def test_block_runs_need_the_signoff_environment(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(BlockRunError):
         blockruns.setting_from_environment()
+
+
+# mismatch seeds
+
+def test_each_block_of_a_sample_draws_its_own_seed():
+    seeds = {block_seed(sample, block) for sample in range(1, 31) for block in ("core", "sampler", "fine_dac")}
+    assert len(seeds) == 90
+    assert block_seed(2, "sampler") != block_seed(2, "core")
+
+
+def test_unknown_block_or_seed_fails():
+    with pytest.raises(BlockRunError):
+        block_seed(1, "comparator")
+    with pytest.raises(BlockRunError):
+        block_seed(0, "core")
+
+
+def test_block_seed_comes_before_the_header(tmp_path):
+    # ngspice keeps the first seed it reads, so the deck must name the block's before the corner's header
+    setting = Setting(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.2, "tt", seed=5)
+    with pytest.raises(BlockRunError):
+        run_deck(setting, "seeded", "* nothing to run", "sampler")
+    lines = (tmp_path / "seeded.sp").read_text().splitlines()
+    assert lines[1] == f".option seed={block_seed(5, 'sampler')}"
+    assert lines[2].startswith(".include") and "header.spice" in lines[2]
+    with pytest.raises(BlockRunError):
+        run_deck(setting, "whole", "* nothing to run")
+    assert ".option seed" not in (tmp_path / "whole.sp").read_text()

@@ -6,7 +6,7 @@ import numpy
 import pytest
 
 from hawsegsar.measure import MeasurementError
-from hawsegsar.spectrum import coherent_cycles, tone_figures, walden_fom
+from hawsegsar.spectrum import coherent_cycles, folded_bin, harmonic_figures, tone_figures, walden_fom
 
 SAMPLES = 4096
 CYCLES = 331
@@ -103,3 +103,68 @@ def replaced(values, index, value):
 def test_bad_record_fails(codes, cycles):
     with pytest.raises(MeasurementError):
         tone_figures(codes, cycles)
+
+
+# harmonics of a held record in volts
+
+HELD_SAMPLES = 74
+HELD_CYCLES = 9
+
+
+def held(harmonics, samples=HELD_SAMPLES, cycles=HELD_CYCLES, amplitude=0.713):
+    """A sampled sine in volts with an offset, harmonics given as {order: level in dBc}, each with its own phase."""
+    phase = 2 * math.pi * cycles * numpy.arange(samples) / samples + 0.3
+    values = 0.01 + amplitude * numpy.sin(phase)
+    for order, dbc in harmonics.items():
+        values += amplitude * 10 ** (dbc / 20) * numpy.sin(order * phase + 0.1 * order)
+    return values
+
+
+def test_harmonics_known_answer():
+    figures = harmonic_figures(held({2: -60.0, 3: -75.0}), HELD_CYCLES)
+    assert figures.bins == {2: 18, 3: 27}
+    assert figures.levels_dbc[2] == pytest.approx(-60.0, abs=0.1)
+    assert figures.levels_dbc[3] == pytest.approx(-75.0, abs=0.1)
+    assert figures.sfdr_dbc == pytest.approx(60.0, abs=0.1)
+    assert figures.spur_bin == 18
+
+
+def test_harmonics_swapped_come_back_swapped():
+    figures = harmonic_figures(held({2: -75.0, 3: -60.0}), HELD_CYCLES)
+    assert figures.levels_dbc[2] == pytest.approx(-75.0, abs=0.1)
+    assert figures.levels_dbc[3] == pytest.approx(-60.0, abs=0.1)
+    assert figures.sfdr_dbc == pytest.approx(60.0, abs=0.1)
+    assert figures.spur_bin == 27
+
+
+def test_harmonic_above_nyquist_folds_back():
+    # 27 cycles in 64: HD2 at 54 folds to 10, HD3 at 81 aliases to 17
+    assert folded_bin(2, 27, 64) == 10
+    assert folded_bin(3, 27, 64) == 17
+    figures = harmonic_figures(held({3: -70.0}, samples=64, cycles=27), 27)
+    assert figures.bins == {2: 10, 3: 17}
+    assert figures.levels_dbc[3] == pytest.approx(-70.0, abs=0.1)
+    assert figures.spur_bin == 17
+
+
+def test_harmonic_beyond_the_third_sets_sfdr():
+    figures = harmonic_figures(held({2: -80.0, 3: -82.0, 5: -70.0}), HELD_CYCLES)
+    assert figures.sfdr_dbc == pytest.approx(70.0, abs=0.1)
+    assert figures.spur_bin == folded_bin(5, HELD_CYCLES, HELD_SAMPLES) == 29
+
+
+@pytest.mark.parametrize("record, cycles, harmonics", [
+    (held({3: -70.0}), 8, (2, 3)),
+    (held({3: -70.0}), 11, (2, 3)),
+    (0.713 * numpy.sin(2 * math.pi * 9.5 * numpy.arange(74) / 74), 9, (2, 3)),
+    (held({3: -70.0})[:15], HELD_CYCLES, (2, 3)),
+    (held({3: -70.0}).reshape(2, 37), HELD_CYCLES, (2, 3)),
+    (numpy.where(numpy.arange(74) == 5, math.nan, held({3: -70.0})), HELD_CYCLES, (2, 3)),
+    (held({3: -70.0}), HELD_CYCLES, (2, 2)),
+    (held({3: -70.0}, samples=16, cycles=1), 1, (2, 14)),
+    (held({3: -70.0}), 37, (2, 3)),
+], ids=["shared factor", "wrong bin", "not whole cycles", "short", "two rows", "nan", "order twice",
+        "harmonics share a bin", "cycles at nyquist"])
+def test_bad_held_record_fails(record, cycles, harmonics):
+    with pytest.raises(MeasurementError):
+        harmonic_figures(record, cycles, harmonics)

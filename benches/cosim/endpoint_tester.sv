@@ -6,6 +6,7 @@ module endpoint_tester #(
     parameter int SETTLE_CLOCKS = 1,
     parameter bit CALIBRATE = 1'b1,
     parameter logic [7:0] SLOPE_MASK = 8'h80,
+    parameter logic [7:0] OFFSET_MASK = 8'hd0,
     parameter CODE_FILE = ""
 ) (
     input  logic       clk,
@@ -33,15 +34,17 @@ module endpoint_tester #(
     logic [3:0] settle;
     int         converted;
 
-    // register writes, {address, data}, ended by all ones; the first one sets the slope mask
+    // Register writes, {address, data}, ended by all ones. The first two set the slope and offset masks, so a
+    // calibration serves only the segments that the conversions' segment searches pass through.
     logic [13:0] writes [32];
     int          written;
     initial begin
         for (int index = 0; index < 32; index++)
             writes[index] = '1;
         writes[0] = {5'd16, 1'b0, SLOPE_MASK};
+        writes[1] = {5'd17, 1'b0, OFFSET_MASK};
         if (CODE_FILE != "")
-            $readmemh(CODE_FILE, writes, 1);
+            $readmemh(CODE_FILE, writes, 2);
     end
 
     always @(negedge clk or negedge rst_n) begin

@@ -32,6 +32,7 @@ module sequencer_tb;
         T_RESET,
         T_LOAD,
         T_SLOPE_MASK,
+        T_OFFSET_MASK,
         T_UNKNOWN,
         T_COUNT
     } test_t;
@@ -105,6 +106,7 @@ module sequencer_tb;
     int         offset_reg [8];
     int         slope_reg [8];
     logic [7:0] mask_reg;
+    logic [7:0] offset_mask_reg;
     int         served [24];
     int         served_count;
     int         last_coarse;
@@ -115,6 +117,7 @@ module sequencer_tb;
             slope_reg[s]  = 0;
         end
         mask_reg = 8'hff;
+        offset_mask_reg = 8'hff;
     endtask
 
     // reporting
@@ -320,8 +323,14 @@ module sequencer_tb;
     // A full calibration from idle, serving every endpoint the sequencer asks for. The rail flag is
     // checked after every frame against the trims seen so far.
     task automatic calibrate(input test_t rail_test);
-        int point, frames, kind, segment, result;
+        int point, frames, kind, segment, result, offset_frames, first_point;
         bit rail_expected;
+
+        offset_frames = $countones(offset_mask_reg);
+        first_point = NO_POINT;
+        for (int s = 7; s >= 0; s--)
+            if (offset_mask_reg[s])
+                first_point = s;
 
         served_count  = 0;
         rail_expected = 1'b0;
@@ -333,7 +342,7 @@ module sequencer_tb;
         repeat (4) begin
             mid_clock();
             check_idle(T_CAL_ORDER, -1, 1'b0);
-            expect_equal(T_CAL_ORDER, -1, "cal_point", 0, cal_point);
+            expect_equal(T_CAL_ORDER, -1, "cal_point", first_point, cal_point);
             next_clock();
         end
 
@@ -347,7 +356,7 @@ module sequencer_tb;
             if (point != NO_POINT) begin
                 served[served_count] = point;
                 served_count++;
-                kind    = frames < 8 ? CAL_OFFSET : CAL_SLOPE;
+                kind    = frames < offset_frames ? CAL_OFFSET : CAL_SLOPE;
                 segment = kind == CAL_OFFSET ? point : point - 1;
                 set_input(512.0 + 8.0 * point);
 
@@ -382,10 +391,11 @@ module sequencer_tb;
         int count;
 
         count = 0;
-        for (int s = 0; s < 8; s++) begin
-            expected[count] = s;
-            count++;
-        end
+        for (int s = 0; s < 8; s++)
+            if (offset_mask_reg[s]) begin
+                expected[count] = s;
+                count++;
+            end
         for (int s = 0; s < 8; s++)
             if (mask_reg[s]) begin
                 expected[count] = s + 1;
@@ -413,6 +423,8 @@ module sequencer_tb;
             slope_reg[address - 8] = (data & 32) ? (data & 63) - 64 : data & 63;
         else if (address == 16)
             mask_reg = data;
+        else if (address == 17)
+            offset_mask_reg = data;
     endtask
 
     // unknown outputs after the first reset
@@ -483,6 +495,7 @@ module sequencer_tb;
         test_name[T_RESET]          = "reset in mid frame";
         test_name[T_LOAD]           = "register load port";
         test_name[T_SLOPE_MASK]     = "slope mask 8'h80";
+        test_name[T_OFFSET_MASK]    = "offset mask 8'hd0";
         test_name[T_UNKNOWN]        = "no unknown outputs";
         for (int t = 0; t < T_COUNT; t++)
             failures[t] = 0;
@@ -724,6 +737,31 @@ module sequencer_tb;
         next_clock();
         for (int s = 0; s < 8; s++)
             conversion(T_SLOPE_MASK, 512.0 + 8.0 * s + 5.5, 1'b1, 1'b0, code_seen);
+
+        // Offset mask: a segment-7 input meets the offsets of segments 4, 6 and 7 alone, so those three frames
+        // and slope 7's serve it. The other offsets keep what was loaded.
+        for (int s = 0; s < 8; s++)
+            load_register(s, 100 + 37 * s);
+        load_register(17, 9'h0d0);
+        calibrate(T_NO_RAIL);
+        check_order(T_OFFSET_MASK);
+        mid_clock();
+        check_idle(T_OFFSET_MASK, -1, 1'b1);
+        for (int s = 0; s < 8; s++)
+            if (offset_mask_reg[s])
+                expect_equal(T_OFFSET_MASK, 17, $sformatf("offset register %0d against the first calibration", s),
+                             first_offsets[s], offset_reg[s]);
+            else
+                expect_equal(T_OFFSET_MASK, -1, $sformatf("offset register %0d as loaded", s), 100 + 37 * s,
+                             offset_reg[s]);
+        expect_equal(T_OFFSET_MASK, -1, "frames served", 4, served_count);
+        next_clock();
+        for (int c = 1; c < 15; c += 4) begin
+            conversion(T_OFFSET_MASK, 64.0 * c + 59.6, 1'b1, 1'b0, code_seen);
+            if (code_seen - (64 * c + 59) > 1 || code_seen - (64 * c + 59) < -1)
+                report(T_OFFSET_MASK, 15, $sformatf("code at x = %0.1f", 64.0 * c + 59.6),
+                       $sformatf("%0d", 64 * c + 59), $sformatf("%0d", code_seen));
+        end
 
         $display("unknown outputs at falling edges after the first reset: %0d", unknown_count);
         if (unknown_count != 0)

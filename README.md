@@ -124,8 +124,9 @@ is SIGNOFF OPEN.
 | `rtl/sequencer.sv` | The sequencer (synthesisable SystemVerilog) |
 | `model/analog_model.sv` | The real-number model of the analog path, which the sequencer drives in the model's benches |
 | `scripts/flow/` | The sequencer's settings and constraints for the stock OpenROAD flow (`benches/flow.py` runs it) |
-| `benches/` | ngspice decks, their d_cosim wrappers and the scripts that drive or read them; `benches/mismatch` holds the mismatch decks and `benches/crossings.toml` the crossing corners |
-| `hawsegsar/` | Python block runs, model runs, measurements (INL, DNL, spectrum) and calibration equations |
+| `benches/` | ngspice decks, their d_cosim wrappers and the scripts that drive or read them; `benches/model` holds the block-run decks that the model takes its figures from, `benches/mismatch` the mismatch decks and `benches/crossings.toml` the crossing corners |
+| `hawsegsar/` | Python that drives the block runs (`characterise.py` runs them all for one corner and sample), the model runs, measurements (INL, DNL, spectrum, harmonics) and calibration equations |
+| `scripts/ci_cost.py` | Minutes of each bench in a signoff run, from its run folders |
 | `tests/` | The project's tests; `tests/cases` holds inputs written here, `tests/fixtures` files taken from elsewhere |
 | `signoff/` | The signoff configurations (`hawsegsar.toml` for the converter, `core.toml` for the drawn core), the locked limits and the pending list |
 | `doc/` | Datasheet, design review, design notes and figures |
