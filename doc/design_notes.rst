@@ -219,3 +219,41 @@ plus one step for each decision on the first side), which takes a flip within th
 changes further apart still fail the run. One comparator staircase at ff_hot also stopped with "Timestep too
 small" at a 1 ns maximum step and passed at 0.5 ns and at 2 ns, so a block run that stops that way runs once
 more at half its maximum step.
+
+Looser tolerances for the whole converter
+-----------------------------------------
+
+To cut the whole converter's transient we compared option sets on ``selfcal`` (the partial calibration and the
+four conversions, 5.1 µs) against a run at reltol=1e-4, at tt and ss_cold. The header's gear integration at
+reltol=1e-3 stayed within 0.07 mV of it at every fine-phase decision. Trapezoidal integration with looser
+absolute tolerances (abstol=1e-10, vntol=1e-5, chgtol=1e-13) halved the time points but moved one comparator
+input by 0.8 mV at ss_cold. Gear with the same looser tolerances kept every code, the fine common mode within
+0.4 mV and every comparator input within 0.1 mV, at two thirds of the time, but a mismatch sample at ff_hot
+then stopped with "Timestep too small" at 4.0 µs. Without chgtol it passed and saved nothing. A deck bench has
+no second try, so the whole-converter decks keep the header's settings.
+
+The amplifier curve ended at ±0.1 V
+-----------------------------------
+
+The model held A(u) flat past the ±0.1 V of its DC sweep, at 0.395 V at tt, while a far coarse trial puts up
+to 0.66 V on the top plates and the saturated output is 0.73 to 0.77 V. A step out of saturation then came out
+at about half its real size, and the settling error after it too. The sweep now runs over ±0.7 V in 1 mV
+steps.
+
+Track delay against the wrong edge
+----------------------------------
+
+The first track-and-hold run sent track 0.5 ns ahead of hold_top, as ``sampler_track`` does to check the
+switch order. The sample is set by hold_top, so the fitted delay came out 0.5 ns longer (600 ps against 99 ps
+with the edges together at tt) while HD3 stayed the same. The sequencer drives both on one edge, so the run now
+does too, and its delay goes into the model as it comes.
+
+Cost of the sampler's conversion-time run
+-----------------------------------------
+
+The run converts every coarse code through its own trial path at two inputs, 33 frames of 8 clocks, and about
+91 % of its time is spent evaluating the MOS models. At a 1 ns maximum step it took 101 s of one core at tt,
+and every error stayed within 0.0065 LSB of a 0.5 ns run. A 2 ns step takes 75 s and moves the errors by
+0.018 LSB at most, mostly as a gain error that grows towards both ends of the range, which the end-point INL
+leaves out; it is the step used. Trapezoidal integration or looser tolerances moved the errors by up to
+0.048 LSB for a fifth of the time, and gear with chgtol=1e-13 stopped with "Timestep too small".

@@ -57,7 +57,7 @@ ccomparator_n topn 0 75f
 
 .control
 save v(topp) v(topn) v(inp) v(inn)
-tran 50p 719n 0 200p
+tran 50p 719n 0 500p
 let top_difference = v(topp) - v(topn)
 let input_difference = v(inp) - v(inn)
 
