@@ -436,3 +436,210 @@ The moving input of design review R1 therefore costs no more than 1 LSB against 
 near-Nyquist tone. The opening frame runs with the sampler's bootstrap capacitor still charging after reset,
 which the model does not carry. That frame is the only one of the 17 where the transistors are more than
 1 LSB from the model.
+
+Convergence of the whole-converter transient
+--------------------------------------------
+
+Before choosing the tolerances of the whole-converter decks we ran ``selfcal`` (the partial calibration of
+segments 4, 6 and 7 and the four segment-7 conversions, 5.1 µs) with four option sets at tt and ss_cold and
+compared each with a run at reltol=1e-4. The runs are ngspice on the deck that ``signoff sim`` writes, four at
+a time on the 8-core machine, made on 2026-12-21. A comparator input is the fine top plates' difference 0.2 ns
+before each of the 110 decisions, interpolated, and the common mode is that of the fine-phase decisions.
+
+.. list-table:: selfcal at tt against reltol=1e-4
+   :header-rows: 1
+
+   * - Options (beside method=gear)
+     - Accepted / rejected points
+     - Seconds
+     - Codes
+     - Largest common-mode difference
+     - Largest comparator-input difference
+   * - reltol=1e-4 (reference)
+     - 51069 / 15576
+     - 954
+     - 376, 377, 382, 383
+     -
+     -
+   * - reltol=1e-3, the header's
+     - 25968 / 7669
+     - 481
+     - the same
+     - 0.07 mV
+     - 0.02 mV
+   * - reltol=1e-3, abstol=1e-10, vntol=1e-5, chgtol=1e-13
+     - 15889 / 3265
+     - 310
+     - the same
+     - 0.37 mV
+     - 0.08 mV
+   * - the same with method=trap
+     - 12951 / 1729
+     - 257
+     - the same
+     - 0.22 mV
+     - 0.17 mV
+
+At ss_cold the reference took 1305 s (53517 accepted points). The looser tolerances with gear gave 350 s,
+0.22 mV and 0.07 mV, and with trap 304 s, 0.12 mV and 0.80 mV. Every code matched. The gear set then failed a
+mismatch sample at ff_hot with "Timestep too small" at 4.0 µs, and without chgtol it ran no faster than the
+header's settings, so the whole-converter decks keep the header's reltol=1e-3 with gear.
+
+In the reference run at tt, loading the device equations took 820 of the 952 s and factoring the 2112-equation
+matrix 76 s. With the header's settings the run took 110024 Newton iterations over 33637 time points, 4.2 an
+accepted point. The points gather at the clock edges: a 1 µs window at tt had about 56 points in the first
+sixteenth of each clock, where the sequencer's controls switch, and 60 in the sixteenth after the rising edge,
+where the comparator regenerates, against one a nanosecond in between.
+
+The model's sampler at the fine sample
+--------------------------------------
+
+The model takes its sampler from ``benches/model/sampler_conversion.sp``, which converts every coarse code
+through its own trial path (MSB trial 8, then the binary search to the code, all decisions right) at two
+inputs 25 mV either side of the code's centred level and reads the coarse top plates at the fine sample, the
+end of clock 7. k comes from the two inputs of code 8, and each input's error is referred to the input. A
+third input at the centre of codes 0, 4, 8, 11 and 15 lay within 0.003 LSB of the line through the outer two
+at tt, so two inputs a code are enough. Clock periods of 31.25 ns and 20.83 ns moved no error by more than
+0.007 LSB. The figures below are from the CI run of this revision, on the schematic sampler with the extracted
+core as load, with no mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - k near zero residue (``segment7``'s block run)
+     - 0.8318
+     - 0.8334
+     - 0.8272
+   * - Largest sampling error at the fine sample, of 32 points (``segment7``'s block run)
+     - 0.040 LSB
+     - 0.037 LSB
+     - 0.047 LSB
+   * - Whole converter against the model's sampler, largest of six conversions (``sampler_check``, row
+       ``sampler_conversion_error``)
+     - 0.029 LSB
+     - 0.022 LSB
+     - 0.021 LSB
+
+``sampler_check`` converts both inputs of codes 0, 8 and 15 on the whole converter with the sequencer in
+d_cosim and reads the coarse top plates as follow falls, against k (dac(c) + 0.05 - v + e(c, v)) of the block
+run. Every conversion resolved the code of its block-run frame. The difference grows towards both ends of the
+range with opposite signs (+0.028 LSB at -725 mV, -0.029 LSB at +775 mV at tt), which is the gain error of the
+block run's 2 ns maximum step. With mismatch the largest sampling error of a sample was 0.22 LSB (tt and
+ff_hot, ten samples each), set by the coarse capacitors.
+
+The sampler's track and hold
+----------------------------
+
+``benches/model/sampler_tone.sp`` tracks a -1 dBFS, 952 kHz differential tone with the core as load and holds
+it in 4-clock frames (track for three clocks, then one clock at the nearest coarse code with the centre
+half-unit). The record is 42 samples holding 5 cycles, so HD2 falls in bin 10 and HD3 in bin 15. The held value
+is dac(c) + 0.05 - top / k, and its error against the tone at the instant where track falls is fitted as
+s0 + s1 v + s2 v² + s3 v³ + (t0 + t1 v + t2 v²) dv/dt. The model takes the track delay t0 + t1 v + t2 v² and
+applies it to the input's slope. The figures are from the CI run (``model_tone``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - HD2 of the held record (row ``sampler_hd2``, at most -72 dBc)
+     - -126.1 dBc
+     - -114.6 dBc
+     - -125.7 dBc
+   * - HD3 (row ``sampler_hd3``, at most -72 dBc)
+     - -82.9 dBc
+     - **-70.2 dBc**
+     - -86.9 dBc
+   * - SFDR (row ``sampler_sfdr``, at least 72 dBc)
+     - 82.9 dBc
+     - **70.2 dBc**
+     - 86.9 dBc
+   * - Track delay t0 / t1 / t2
+     - 99.3 ps, -0.01 ps/V, 91.4 ps/V²
+     - 123.8 ps, 0.54 ps/V, 404 ps/V²
+     - 66.4 ps, -0.03 ps/V, 48.1 ps/V²
+   * - Residual of the fit, rms
+     - 0.015 mV
+     - 0.123 mV
+     - 0.016 mV
+
+At ss_cold the delay grows with the input up to about 0.4 V and then levels off, so the quadratic leaves HD5 at
+about -74.5 dBc unfitted (a term in |v| dv/dt would take it). HD3 at ss_cold misses the plan's -72 dBc, and
+the model's SFDR there follows it (70.5 dB against the stretch row's 66 dB).
+
+CI cost
+-------
+
+``.ci/run`` on a clean clone of revision 6d221c7 with ``shared/`` beside it, CI=true and HOME empty, on the
+8-core machine (2026-12-21): exit 0, 3192 s of wall time and 19590 s of CPU (326 minutes) by
+``/usr/bin/time``. Both configurations run at once, so the core's (``SIGNOFF PASS``, 3.4 minutes) hides inside
+the converter's spec stage (2310 s), which the planted faults follow (869 s). The minutes below are the spans
+of each run folder's file times (``scripts/ci_cost.py``), summed over a bench's corners and samples. Each run
+is one single-threaded process and eight ran at a time, so a span is close to that run's CPU time on the
+loaded machine; the flow uses two threads, so its span is less than its CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes
+   * - ``model_linearity``
+     - 30
+     - 96.9
+   * - ``selfcal``
+     - 6
+     - 65.6
+   * - ``segment7``
+     - 3
+     - 33.0
+   * - ``sampler_check``
+     - 3
+     - 23.0
+   * - ``model_tone``
+     - 3
+     - 19.7
+   * - ``model_tone`` again, for the planted fault ``fine_bit3_undersized``
+     - 3
+     - 22.0
+   * - ``coarse_levels``
+     - 30
+     - 18.0
+   * - ``core_offsets``
+     - 90
+     - 17.7
+   * - ``sampler_track``
+     - 4
+     - 12.0
+   * - ``amp_agreement`` (core)
+     - 3
+     - 9.1
+   * - ``power``
+     - 1
+     - 5.7
+   * - ``flow``
+     - 1
+     - 5.0
+   * - ``fine_dac_order``, ``fine_dac_steps``, ``fine_steps``, ``comparator_decide``, ``sampler_ron``,
+       ``amp_curve``, ``amp_step``, ``sequencer`` and the other two faults
+     - 30
+     - 8.9
+   * - Every bench
+     - 207
+     - 336.7
+
+The whole converter (``selfcal``, the transistor part of ``segment7`` and ``sampler_check``, ``power``) takes
+about 110 minutes, and the model's benches with their block runs about 165. A ``model_linearity`` sample took
+3.2 minutes on average: 1.7 in the sampler's conversion-time run, 0.4 in the fine-array and settling runs,
+0.45 in the comparator runs and 0.55 in the model itself. The previous revision's CI took 3904 and 4503 s and about 400 minutes. The cuts here are the
+partial calibration of ``selfcal`` (9 µs to 5.1 µs), the comparator's second offset found near its first, a
+2 ns step in the sampler's conversion-time run, a 500 ps step in ``fine_steps`` and the two configurations at
+once. The new benches of this revision (the conversion-time sampler in every model run, ``sampler_check``, the
+track-and-hold run and the 48 MHz runs) cost about 90 minutes. What is left over 30 minutes and 200 minutes is
+listed in ``signoff/pending``.

@@ -114,33 +114,33 @@ typical figure is at tt. A figure with mismatch is a sigma or a worst case over 
      - MS/s
      - 32 MHz clock, 16 clocks a conversion; 48 MHz for 3 MS/s
    * - INL after calibration, largest magnitude
-     - 0.35
-     - 0.39
-     - 0.39
+     - 0.61
+     - 0.71
+     - 0.75
      - LSB
-     - ``model_linearity``, model
+     - ``model_linearity``, model, worst of 10 samples a corner
    * - DNL after calibration, most negative
+     - -0.69
      - -0.50
      - -0.38
-     - -0.27
      - LSB
-     - ``model_linearity``, model
-   * - Offset after calibration
-     - -0.11
-     - -0.11
-     - -0.11
+     - ``model_linearity``, model, worst of 10 samples a corner
+   * - Offset after calibration, best-fit line at mid-scale
+     - -0.31
+     - -0.31
+     - -0.25
      - LSB
-     - ``model_linearity``, model
+     - ``model_linearity``, model, worst of 10 samples a corner
    * - SNDR, -1 dBFS tone near Nyquist, 2 MS/s
-     - 60.06
-     - 60.22
-     - 60.35
+     - 58.74
+     - 59.04
+     - 59.32
      - dB
-     - ``model_tone``, model, noise estimated from .noise
+     - ``model_tone``, model, comparator noise 0.6 mV
    * - SFDR, same tone
-     - 81.8
-     - 83.6
-     - 83.6
+     - 70.5
+     - 81.5
+     - 81.5
      - dB
      - ``model_tone``, model
    * - Analog power at 2 MS/s
@@ -149,7 +149,7 @@ typical figure is at tt. A figure with mismatch is a sigma or a worst case over 
      -
      - mW
      - ``power``, transistors with the extracted core
-   * - Segment-7 conversion error after self-calibration
+   * - Segment-7 conversion error after a calibration of segments 4, 6 and 7
      - 0
      - 0
      - 0
@@ -167,16 +167,16 @@ typical figure is at tt. A figure with mismatch is a sigma or a worst case over 
      - 4.94
      -
      - ``amp_curve``, extracted core
-   * - Residue amplifier time constant, fine array as load
-     - 2.35
-     - 2.90
-     - 3.57
+   * - Residue amplifier time constant at the fine sample, fine array reset as load
+     - 3.04
+     - 3.62
+     - 4.38
      - ns
-     - the model's block run ``amp_settling``, extracted core
+     - the model's block run ``amp_settling.sp``, extracted core
    * - Model against the extracted core, amplifier output at the fine sample
-     - 0.035
-     - 0.062
-     - 0.352
+     - 0.025
+     - 0.067
+     - 0.274
      - mV
      - ``amp_agreement``, 41 points
    * - Residue amplifier input offset, sigma
@@ -202,13 +202,25 @@ typical figure is at tt. A figure with mismatch is a sigma or a worst case over 
      - 0.832
      - 0.833
      -
-     - the model's block run ``sampler_levels``, schematic
-   * - Sampler aperture delay after track falls
-     - 105
-     - 147
-     - 147
+     - the model's block run ``sampler_conversion.sp``, schematic
+   * - Sampling error at the fine sample, largest of 32 points
+     - 0.037
+     - 0.040
+     - 0.047
+     - LSB
+     - the model's block run ``sampler_conversion.sp``, schematic, no mismatch
+   * - Sampler track delay at zero input (t0)
+     - 66
+     - 99
+     - 124
      - ps
-     - the model's block run ``sampler_levels``, ramps of 4.4 V/µs
+     - the model's block run ``sampler_tone.sp``, schematic
+   * - Sampler HD3, -1 dBFS at 952 kHz
+     - -86.9
+     - -82.9
+     - -70.2
+     - dBc
+     - ``model_tone`` (``sampler_tone.sp``), schematic
    * - Sampling error, largest
      - 0.063
      - 0.075
@@ -246,14 +258,20 @@ Offsets and errors before and after calibration
 "Before" is the converter with every trim at zero (offset codes 256, slope codes 0), and "after" is the
 same converter after the sequencer's own calibration against the endpoint inputs. The converter's figures
 come from the model's code-density scans (``model_linearity``): INL against the end-point line, DNL against
-the same line's step, and offset read at mid-scale, at the transition into code 512. The scan with the trims
-at zero steps 1/4 LSB, the calibrated one 1/32 LSB within 1 LSB of every segment boundary and 1/8 LSB elsewhere.
+the same line's step, and the offset of the least-squares line through every transition, read at mid-scale.
+The MSB transition error T[512] - 512 is given beside the offset, because the segment-0 search pins that one
+transition to its endpoint input. The scan with the trims at zero steps 1/4 LSB, the calibrated one 1/32 LSB
+within 1 LSB of every segment boundary and 1/8 LSB elsewhere.
+
+Each figure is the worst of the ten fixed-seed mismatch samples that CI runs at each corner (revision
+6d221c7). Every block of a sample draws its own mismatch, and a sample number gives the same capacitor draws
+at the three corners, so the corners share their draws.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 10 10 10 10 10 10
 
-   * - Error
+   * - Error, worst of 10 samples
      - tt before
      - tt after
      - ss_cold before
@@ -261,40 +279,64 @@ at zero steps 1/4 LSB, the calibrated one 1/32 LSB within 1 LSB of every segment
      - ff_hot before
      - ff_hot after
    * - Segment start error, largest (LSB): the offset trim found, then the INL left at a segment start
-     - 4.0
-     - 0.22
-     - 1.6
-     - 0.24
-     - 8.3
-     - 0.23
+     - 6.5
+     - 0.69
+     - 3.8
+     - 0.54
+     - 9.8
+     - 0.58
    * - Segment gain error at the segment end, largest (LSB): the slope trim found, then the INL change across a segment
-     - 1.4
-     - 0.19
-     - 0.4
-     - 0.25
-     - 2.4
-     - 0.34
+     - 1.5
+     - 0.57
+     - 0.6
+     - 0.69
+     - 2.6
+     - 0.53
    * - INL, largest magnitude (LSB)
-     - 9.30
-     - 0.39
-     - 1.67
-     - 0.35
-     - 19.7
-     - 0.38
+     - 10.2
+     - 0.71
+     - 2.67
+     - 0.61
+     - 21.1
+     - 0.75
    * - DNL, most negative (LSB)
      - -1 (missing codes)
+     - -0.50
+     - -0.50
      - -0.38
-     - -0.50
-     - -0.27
      - -1 (missing codes)
-     - -0.50
-   * - Offset at mid-scale (LSB)
-     - 0.13
-     - -0.11
-     - 1.63
-     - -0.11
-     - 0.13
-     - -0.11
+     - -0.69
+   * - Offset, best-fit line at mid-scale (LSB)
+     - 2.97
+     - -0.31
+     - 3.31
+     - -0.25
+     - 2.68
+     - -0.31
+   * - MSB transition error T[512] - 512 (LSB)
+     - -0.88
+     - -0.42
+     - 3.88
+     - -0.64
+     - -1.13
+     - -0.45
+   * - INL with both offsets forced to 3 sigma, either sign (LSB)
+     -
+     -
+     -
+     - 0.75
+     -
+     - 0.93
+   * - DNL with both offsets forced to 3 sigma, most negative (LSB)
+     -
+     -
+     -
+     - -0.75
+     -
+     - -0.75
+
+No calibration ended at a rail, and the forced cases left no missing code next to a multiple of 64. The
+worst DNL falls at the MSB transition, code 511, where the uncalibrated coarse levels meet.
 
 The amplifier's input offset (sigma 1.61, 1.64 and 1.59 mV at tt, ss_cold and ff_hot) and the comparator's
 (sigma 2.55, 2.55 and 2.52 mV at 0.8 V of common mode) are per-device figures from ``core_offsets``, 30
@@ -302,54 +344,29 @@ samples on the extracted core. Before calibration the amplifier's offset is alre
 decisions by the first release of the fine array, and both offsets shift the segment starts. After calibration
 they are not measured on their own, because the offset trims take them out together with the segment starts.
 The worst trim they need, with the segment-0 start, is 11.6 of the 32 LSB range at ss_cold
-(``offset_trim_need``).
+(``offset_trim_need``). The model takes the comparator's offset at the common mode of each phase: the coarse
+decisions' (0.70 V, the fine top plates just released) and the fine phase's, both from the fine array's block
+run. The block run's fine-phase common mode sits 50 to 70 mV below the whole converter's, which is listed as
+open.
 
 The segment errors before calibration are smallest at ss_cold because its gain times k, 4.94 times 0.833, is
 closest to the fine array's nominal gain of 4.
 
-With mismatch, the CI run of ``signoff run`` (ten fixed-seed samples at each corner) gave these worst figures
-after calibration. The worst DNL falls at the MSB transition, code 511, where the uncalibrated coarse levels
-meet.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure, worst of 10 samples
-     - tt
-     - ss_cold
-     - ff_hot
-   * - INL (LSB)
-     - 0.80
-     - 0.62
-     - 0.82
-   * - DNL, most negative (LSB)
-     - -0.72
-     - -0.78
-     - -0.84
-   * - Offset at mid-scale (LSB)
-     - -0.55
-     - -0.55
-     - -0.55
-   * - INL left at a segment start (LSB)
-     - 0.69
-     - 0.56
-     - 0.71
-   * - INL with both offsets forced to 3 sigma, either sign (LSB)
-     -
-     - 0.75
-     - 1.00
-   * - DNL with both offsets forced to 3 sigma, most negative (LSB)
-     -
-     - -0.75
-     - -0.75
-
-No calibration ended at a rail, and the forced cases left no missing code next to a multiple of 64.
+The model's sampler is read at the fine sample after each code's own trial path (``doc/corners.rst``). Its
+largest sampling error is 0.037 to 0.047 LSB at the three corners with no mismatch, and 0.22 LSB with the
+coarse capacitors' mismatch. The whole converter on transistors puts its coarse top plates within 0.03 LSB of
+the model's at the fine sample (``sampler_check``).
 
 Dynamic performance
 -------------------
 
 The tone is -1 dBFS at 0.49 of the sample rate, coherent over 4096 samples, after the model's calibration at
-the same clock. The noise in these runs is estimated from ``.noise`` (see Noise).
+the same clock. Each clock rate's model takes its sampler, fine-array, settling and comparator-timing figures
+from block runs at that clock. The sampler carries its track delay from the track-and-hold run below, so its
+distortion is in the spectrum. The amplifier's noise is estimated from ``.noise``. The comparator's ``.noise``
+estimate covers its front end only and leaves out the regeneration, so the rows take the larger of it and the
+plan's 0.6 mV, which is the 0.6 mV at every corner; the SNDR with the estimate alone is given beside them
+(see Noise). The figures are from the CI run (``model_tone``).
 
 .. list-table::
    :header-rows: 1
@@ -362,39 +379,65 @@ the same clock. The noise in these runs is estimated from ``.noise`` (see Noise)
      - tt, 3 MS/s
      - ss_cold, 3 MS/s
      - ff_hot, 3 MS/s
-   * - SNDR (dB)
-     - 60.22
-     - 60.35
-     - 60.06
-     - 60.06
-     - 59.98
-     - 59.97
+   * - SNDR, comparator noise 0.6 mV (dB)
+     - 59.04
+     - 59.32
+     - 58.74
+     - 59.00
+     - 57.27
+     - 58.77
    * - SFDR (dB)
-     - 83.6
-     - 83.5
-     - 81.8
-     - 83.3
+     - 81.5
+     - 70.5
+     - 77.1
      - 77.6
-     - 84.3
+     - 66.2
+     - 81.4
    * - ENOB (bits)
-     - 9.71
-     - 9.73
-     - 9.68
-     - 9.68
-     - 9.67
-     - 9.67
-   * - SNDR with the comparator's noise at the plan's 0.6 mV (dB)
-     - 59.53
-     - 59.64
-     - 58.98
+     - 9.52
+     - 9.56
+     - 9.47
+     - 9.51
+     - 9.22
+     - 9.47
+   * - SNDR with the comparator's .noise estimate (dB)
+     - 60.39
+     - 59.91
+     - 60.14
      -
      -
      -
 
-The Walden figure of merit, P / (2^ENOB · fs), is 215 fJ per conversion step at 2 MS/s with the 0.361 mW of
-the ``power`` run at tt. Power at 3 MS/s was not simulated. About 0.33 mW of the 0.361 mW is the amplifier's
-250 µA tail and its 25 µA bias, which do not depend on the clock, so 146 fJ per step at 3 MS/s is an estimate
-made with the 2 MS/s power.
+The sampler alone, tracking and holding a -1 dBFS, 952 kHz tone with the core as load (42 held samples, from
+the same CI run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - HD2 (dBc)
+     - -126.1
+     - -114.6
+     - -125.7
+   * - HD3 (dBc)
+     - -82.9
+     - -70.2
+     - -86.9
+   * - SFDR (dBc)
+     - 82.9
+     - 70.2
+     - 86.9
+
+At ss_cold the sampling gates' on-resistance makes the track delay grow with the input, and its HD3 misses the
+plan's -72 dBc. It sets the converter's SFDR there.
+
+The Walden figure of merit, P / (2^ENOB · fs), is 247 fJ per conversion step at 2 MS/s with the 0.361 mW of
+the ``power`` run at tt and the ENOB of the 0.6 mV comparator noise. Power at 3 MS/s was not simulated. About
+0.33 mW of the 0.361 mW is the amplifier's 250 µA tail and its 25 µA bias, which do not depend on the clock, so
+165 fJ per step at 3 MS/s is an estimate made with the 2 MS/s power.
 
 Power by source
 ---------------
@@ -469,8 +512,9 @@ Every figure above that depends on noise rests on these estimates, which are fro
      - 2kT/C with 0.6 pF a side
 
 The comparator's estimate leaves out its latch and reset devices, because a clocked latch has no DC point that
-looks like the start of a decision (see the design notes). It errs low. With the comparator's noise set to the
-plan's budget of 0.6 mV instead, the model's SNDR drops by 0.7 to 1.1 dB and stays above 58.9 dB.
+looks like the start of a decision (see the design notes). It errs low, so the SNDR rows use the larger of it
+and the plan's budget of 0.6 mV, which is 0.6 mV at every corner. With the estimate alone the SNDR is 0.6 to
+1.4 dB higher (Dynamic performance).
 
 Figures
 -------

@@ -257,3 +257,13 @@ and every error stayed within 0.0065 LSB of a 0.5 ns run. A 2 ns step takes 75 s
 0.018 LSB at most, mostly as a gain error that grows towards both ends of the range, which the end-point INL
 leaves out; it is the step used. Trapezoidal integration or looser tolerances moved the errors by up to
 0.048 LSB for a fifth of the time, and gear with chgtol=1e-13 stopped with "Timestep too small".
+
+A testbench copy of the amplifier curve
+---------------------------------------
+
+The sequencer's testbench keeps a copy of the model's amplifier curve for its rail cases and restores it
+afterwards. The copy held 1024 points, and the curve now has 1401, so every point past 0.323 V came back as
+zero. The conversion right after a partial calibration then saw the amplifier's output at zero for every far
+coarse trial and resolved an input of 123.6 LSB as code 992. It passed with one parameter file and failed with
+the next, where the comparator's coarse offset changed sign by 0.05 mV. The copy now has room for the model's
+2048 points and refuses a longer curve.

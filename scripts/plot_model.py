@@ -61,7 +61,8 @@ def spectrum_plot(folder):
              title=f"Model at tt, {float(frequency) / 1e3:.1f} kHz at -1 dBFS: SNDR {figures.sndr_db:.1f} dB, "
                    f"SFDR {figures.sfdr_db:.1f} dB")
     axes.grid(True, alpha=0.3)
-    figure.text(0.01, 0.01, f"{samples} samples, bench model_tone, noise estimated from .noise", fontsize=7)
+    figure.text(0.01, 0.01, f"{samples} samples, bench model_tone, amplifier noise from .noise, comparator noise "
+                "the larger of its .noise estimate and 0.6 mV", fontsize=7)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(ROOT / "doc/figures/model_spectrum.png", dpi=80)
 

@@ -78,11 +78,15 @@ module sequencer_tb;
         vin_slope = 0.0;
     endtask
 
-    // model figures that the rail cases change
+    // model figures that the rail cases change, the curve as long as the model's
+    localparam int CURVE_POINTS = 2048;
     real f0_nominal;
-    real amp_nominal [1024];
+    real amp_nominal [CURVE_POINTS];
 
     task automatic save_model();
+        if (analog.amp_points > CURVE_POINTS)
+            $fatal(1, "the amplifier curve has %0d points, more than the %0d kept here", analog.amp_points,
+                   CURVE_POINTS);
         f0_nominal = analog.f0;
         for (int i = 0; i < analog.amp_points; i++)
             amp_nominal[i] = analog.amp_a[i];

@@ -26,20 +26,28 @@ capacitance. Model figures are from the real-number SystemVerilog model (`model/
 the unchanged sequencer, whose every parameter comes from block runs of the same cells at the same corner and
 mismatch sample. The bench names are those of `signoff/hawsegsar.toml`, and
 `signoff sim signoff/hawsegsar.toml BENCH --corner C` repeats a run. Every figure is from the CI run of
-`signoff run` on a clean clone (`.ci/run`) of this revision. INL, DNL and offset are the worst of the ten
-fixed-seed mismatch samples that the rows run at each corner.
+`signoff run` on a clean clone (`.ci/run`) of revision 6d221c7. INL, DNL and offset are the worst of the ten
+fixed-seed mismatch samples that the rows run at each corner. Each block of a sample (sampler, fine array,
+core) draws its mismatch from a seed of its own, and a sample number gives the same capacitor draws at every
+corner, so the three corners share their draws.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| INL after calibration, code density, worst of 10 samples (model) | ±1.0 LSB | 0.80 LSB | 0.62 LSB | 0.82 LSB | `model_linearity` |
-| DNL after calibration, most negative of 10 samples (model) | ≥ -0.9 LSB | -0.72 LSB | -0.78 LSB | -0.84 LSB | `model_linearity` |
-| Offset after calibration at mid-scale, worst of 10 samples (model) | ±2 LSB | -0.55 LSB | -0.55 LSB | -0.55 LSB | `model_linearity` |
-| SNDR, -1 dBFS near Nyquist, 2 MS/s (model, noise from .noise) | ≥ 55 dB | 60.2 dB | 60.4 dB | 60.1 dB | `model_tone` |
-| SFDR, same tone (model, stretch) | ≥ 66 dB | 83.6 dB | 83.5 dB | 81.8 dB | `model_tone` |
-| SNDR at 3 MS/s (model, stretch) | ≥ 52 dB | 60.1 dB | 60.0 dB | 60.0 dB | `model_tone` |
+| INL after calibration, code density, worst of 10 samples (model) | ±1.0 LSB | 0.71 LSB | 0.61 LSB | 0.75 LSB | `model_linearity` |
+| DNL after calibration, most negative of 10 samples (model) | ≥ -0.9 LSB | -0.50 LSB | -0.38 LSB | -0.69 LSB | `model_linearity` |
+| Offset after calibration, best-fit line at mid-scale, worst of 10 samples (model) | ±2 LSB | -0.31 LSB | -0.25 LSB | -0.31 LSB | `model_linearity` |
+| MSB transition error T[512] - 512 after calibration, worst of 10 samples (model) | | -0.42 LSB | -0.64 LSB | -0.45 LSB | `model_linearity` |
+| SNDR, -1 dBFS near Nyquist, 2 MS/s (model; amplifier noise from .noise, comparator noise the larger of its .noise estimate and 0.6 mV) | ≥ 55 dB | 59.04 dB | 59.32 dB | 58.74 dB | `model_tone` |
+| The same with the comparator's .noise estimate alone (model) | | 60.39 dB | 59.91 dB | 60.14 dB | `model_tone` |
+| SFDR, same tone (model, stretch) | ≥ 66 dB | 81.5 dB | 70.5 dB | 77.1 dB | `model_tone` |
+| SNDR at 3 MS/s, from 48 MHz block runs (model, stretch) | ≥ 52 dB | 59.00 dB | 57.27 dB | 58.77 dB | `model_tone` |
 | Segment-7 conversions with the model's calibration codes | ±1.5 LSB | 1 LSB | 0 LSB | 0 LSB | `segment7` |
-| Model against the extracted core, amplifier output at the fine sample | ≤ 2 mV | 0.062 mV | 0.352 mV | 0.035 mV | `amp_agreement` (core) |
-| Segment-7 conversions after self-calibration | ±1.5 LSB | 0 LSB | 0 LSB | 0 LSB | `selfcal` |
+| Model against the extracted core, amplifier output at the fine sample | ≤ 2 mV | 0.067 mV | 0.274 mV | 0.025 mV | `amp_agreement` (core) |
+| Whole converter against the model's sampler, coarse top plates at the fine sample | ≤ 0.1 LSB | 0.029 LSB | 0.022 LSB | 0.021 LSB | `sampler_check` |
+| Sampler's track and hold, -1 dBFS at 952 kHz: HD2 | ≤ -72 dBc | -126.1 dBc | -114.6 dBc | -125.7 dBc | `model_tone` |
+| The same: HD3 | ≤ -72 dBc | -82.9 dBc | **-70.2 dBc** | -86.9 dBc | `model_tone` |
+| The same: SFDR | ≥ 72 dBc | 82.9 dBc | **70.2 dBc** | 86.9 dBc | `model_tone` |
+| Segment-7 conversions after a calibration of segments 4, 6 and 7 | ±1.5 LSB | 0 LSB | 0 LSB | 0 LSB | `selfcal` |
 | The same at ff, 1.08 V, 85 °C | ±1.5 LSB | | | 1 LSB | `selfcal` |
 | The same with mismatch, two fixed-seed samples at ss_cold | ±1.5 LSB | | 1 LSB, 1 LSB | | `selfcal` |
 | Analog power at 2 MS/s (vdd, vrefp, vrefn, vcmt, ibias) | ≤ 0.7 mW | 0.361 mW | | | `power` |
@@ -62,12 +70,13 @@ fixed-seed mismatch samples that the rows run at each corner.
 | Fine step error with MIM mismatch, worst of 10 samples | ≤ 0.5 LSB | 0.045 LSB | | | `fine_steps` |
 | Sequencer bench on the model, failing groups | 0 | 0 | | | `sequencer` |
 | Sequencer outputs unknown after reset, in Icarus | 0 | 0 | | | `sequencer` |
-| Sequencer after the stock OpenROAD flow at 48 MHz: setup / hold slack, slow and fast, 5 % derate | ≥ 0 ns | 2.63 / 0.13 ns | | | `flow` |
+| Sequencer after the stock OpenROAD flow at 48 MHz: setup / hold slack, slow and fast, 5 % derate | ≥ 0 ns | 2.41 / 0.13 ns | | | `flow` |
 | Routing DRC, antenna and unrouted nets | 0 | 0 | | | `flow` |
 
 Every model calibration in CI ended with no trim at a rail, also in the directed cases that force both
-offsets to 3 sigma at ss_cold and ff_hot. Every selfcal run calibrated
-every segment with no trim at a rail. The block runs at the crossings of the ranges, the long sweep on
+offsets to 3 sigma at ss_cold and ff_hot. Every selfcal run calibrated the offsets of segments 4, 6 and 7 and
+the slope of segment 7, the ones that its segment-7 inputs meet (offset mask 8'hd0, slope mask 8'h80), with no
+trim at a rail. The block runs at the crossings of the ranges, the long sweep on
 transistors (full calibration, then every segment of three coarse codes, all 24 inputs at their ideal code)
 and the near-Nyquist comparison of the transistors with the model are in `doc/corners.rst`. The datasheet
 (`doc/datasheet.rst`) has every offset and error before and after calibration, the spectrum, power by source
@@ -83,11 +92,16 @@ comparator (right) has its input pair as a common-centroid quad and its latch mi
 ![Layout of the core](doc/figures/core_layout.png)
 
 Open items are listed in `signoff/pending`, and `signoff run` prints them as open: the amplifier's output offset
-with mismatch at ss_cold, the budgets that the crossings miss, the bootstrap devices' stress until the sampler
-is drawn, and CI's wall time. A whole CI run (`.ci/run`, build, tests and `signoff run` on both
-configurations) took 3904 s and 4503 s of wall time in two runs on 8 cores (about 400 CPU minutes each),
-over the 30 minutes that CI aims at, and is listed. The six whole-converter calibrations on transistors take 25 to 33 minutes each on the
-loaded machine, and the three that serve the project's own rows start only after the 33 model runs.
+with mismatch at ss_cold, the budgets that the crossings miss, the sampler's HD3 at ss_cold, the fine-phase
+common mode of the fine array's block run, the bootstrap devices' stress until the sampler is drawn, and CI's
+time.
+
+A whole CI run (`.ci/run` on a clean clone of revision 6d221c7: build, tests and `signoff run` on both
+configurations at once) took 3192 s of wall time and 326 CPU minutes on 8 cores, against the 30 minutes and
+200 CPU minutes that CI aims at, and is listed. The runs before this revision took 3904 and 4503 s and about
+400 minutes. The spec stage takes 2310 s with eight runs at a time and the planted faults 869 s after it.
+`doc/corners.rst` has each bench's minutes: the 30 samples of `model_linearity` take 97 minutes and the six
+`selfcal` runs 66.
 
 ## Use
 
@@ -104,9 +118,10 @@ d_cosim, Icarus Verilog 13 and `signoff` installed), from the repository's root:
     make core-picture  # redraws doc/figures/core_layout.png from the layout
 
 `make test` is the test command. It runs the project's own tests (`pytest tests`) and then `signoff run` on
-every configuration in `signoff/`. Every ngspice run goes through signoff, whose start-up file sets one
-thread (`num_threads=1`). The benches use fixed inputs and no random sources, mismatch runs use signoff's
-fixed seeds, and the model's noise draws are seeded from them. The Python packages are pytest, numpy (the
+every configuration in `signoff/`, all at once, each log printed whole when its run ends; any failure fails
+the target. Every ngspice run goes through signoff, whose start-up file sets one thread (`num_threads=1`). The
+benches use fixed inputs and no random sources, mismatch runs use signoff's fixed seeds (each block run of a
+sample with a seed of its own derived from the sample's), and the model's noise draws are seeded from them. The Python packages are pytest, numpy (the
 measurements), matplotlib (the plots) and klayout (the EXTBlock step of the layout and its picture). The model
 runs in Icarus Verilog, and the flow uses OpenROAD-flow-scripts as installed under `$FLOW_HOME`.
 
