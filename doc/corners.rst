@@ -643,3 +643,51 @@ partial calibration of ``selfcal`` (9 µs to 5.1 µs), the comparator's second o
 once. The new benches of this revision (the conversion-time sampler in every model run, ``sampler_check``, the
 track-and-hold run and the 48 MHz runs) cost about 90 minutes. What is left over 30 minutes and 200 minutes is
 listed in ``signoff/pending``.
+
+Figures that moved in this revision
+-----------------------------------
+
+The model's block runs changed (the sampler at the fine sample and its track delay, the 48 MHz runs, the
+settling after saturation, the comparator's offset in each phase, a seed for each block of a sample), and so
+did the SNDR rows' comparator noise and the offset row's definition. Before is the previous revision's CI run,
+after is this one's (revision 6d221c7), each at tt / ss_cold / ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+     - Why it moved
+   * - INL, worst of 10 samples (LSB)
+     - 0.80 / 0.62 / 0.82
+     - 0.71 / 0.61 / 0.75
+     - new capacitor draws (a seed for each block), the sampler at the fine sample
+   * - DNL, most negative of 10 samples (LSB)
+     - -0.72 / -0.78 / -0.84
+     - -0.50 / -0.38 / -0.69
+     - the same
+   * - Offset, worst of 10 samples (LSB)
+     - -0.55 / -0.55 / -0.55
+     - -0.31 / -0.25 / -0.31
+     - the best-fit line at mid-scale in place of T[512], which reads -0.42 / -0.64 / -0.45
+   * - SNDR at 2 MS/s (dB)
+     - 60.22 / 60.35 / 60.06
+     - 59.04 / 59.32 / 58.74
+     - comparator noise 0.6 mV in place of its estimate (which alone gives 60.39 / 59.91 / 60.14)
+   * - SFDR at 2 MS/s (dB)
+     - 83.6 / 83.5 / 81.8
+     - 81.5 / 70.5 / 77.1
+     - the sampler's track delay, whose HD3 at ss_cold is -70.2 dBc
+   * - SNDR at 3 MS/s (dB)
+     - 60.1 / 60.0 / 60.0
+     - 59.00 / 57.27 / 58.77
+     - 48 MHz block runs (settling after saturation, fine steps read at the 10.4 ns decision) and 0.6 mV
+   * - Model against the extracted core, amplifier output at the fine sample (mV)
+     - 0.062 / 0.352 / 0.035
+     - 0.067 / 0.274 / 0.025
+     - the model settles the fine sample with its own time constant from the transfer clock's load
+   * - Flow setup slack (ns)
+     - 2.63
+     - 2.41
+     - the offset mask's logic in the sequencer

@@ -63,7 +63,7 @@ def nearest_code(level):
 
 
 def frame_codes():
-    """The coarse code held in each frame: code 8 for the lead-in and the k frames, then the nearest level."""
+    """The coarse code held in each frame: code 8 for the first frame and the k frames, then the nearest level."""
     codes = [K_CODE] * (LEAD_IN + K_FRAMES)
     for index in range(LEAD_IN + K_FRAMES, FRAMES):
         codes.append(nearest_code(tone(index * FRAME + TRACK_FALL)[0]))
@@ -72,7 +72,7 @@ def frame_codes():
 
 def schedule_text():
     """The include that the deck reads: tone parameters, the k levels, the tone's gate and the coarse lines."""
-    # the static level and the gate step 2 ns into a track, as in sampler_levels
+    # the static level and the gate step 2 ns into a track
     step_k, step_tone = (LEAD_IN + 1) * FRAME + 2e-9, RECORD_START + 2e-9
     low, high = K_INPUTS
     level = pwl([(0.0, f"{low:.9g}"), (step_k, f"{low:.9g}"), (step_k + EDGE, f"{high:.9g}"),
