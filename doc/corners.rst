@@ -576,13 +576,15 @@ the model's SFDR there follows it (70.5 dB against the stretch row's 66 dB).
 CI cost
 -------
 
-``.ci/run`` on a clean clone of revision 6d221c7 with ``shared/`` beside it, CI=true and HOME empty, on the
-8-core machine (2026-12-21): exit 0, 3192 s of wall time and 19590 s of CPU (326 minutes) by
-``/usr/bin/time``. Both configurations run at once, so the core's (``SIGNOFF PASS``, 3.4 minutes) hides inside
-the converter's spec stage (2310 s), which the planted faults follow (869 s). The minutes below are the spans
-of each run folder's file times (``scripts/ci_cost.py``), summed over a bench's corners and samples. Each run
-is one single-threaded process and eight ran at a time, so a span is close to that run's CPU time on the
-loaded machine; the flow uses two threads, so its span is less than its CPU time.
+``.ci/run`` on a clean clone of revision 8e3c758 with ``shared/`` beside it, CI=true and HOME empty, on the
+8-core machine (2026-12-21): exit 0, 2472 s of wall time and 15904 s of CPU (265 minutes) by
+``/usr/bin/time``. Both configurations run at once, so the core's (``SIGNOFF PASS``, about 3.5 minutes) hides
+inside the converter's spec stage (1898 s), which the planted faults follow (562 s). An earlier run of revision
+6d221c7, whose circuits, benches and figures are the same, took 3192 s and 326 minutes while other runs shared
+the machine for its first minutes. The minutes below are the spans of each run folder's file times in the
+8e3c758 run (``scripts/ci_cost.py``), summed over a bench's corners and samples. Each run is one
+single-threaded process and eight ran at a time, so a span is close to that run's CPU time on the loaded
+machine; the flow uses two threads, so its span is less than its CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -592,57 +594,57 @@ loaded machine; the flow uses two threads, so its span is less than its CPU time
      - Minutes
    * - ``model_linearity``
      - 30
-     - 96.9
+     - 94.5
    * - ``selfcal``
      - 6
-     - 65.6
-   * - ``segment7``
-     - 3
-     - 33.0
+     - 45.0
    * - ``sampler_check``
      - 3
-     - 23.0
+     - 20.1
    * - ``model_tone``
      - 3
-     - 19.7
-   * - ``model_tone`` again, for the planted fault ``fine_bit3_undersized``
+     - 19.3
+   * - ``segment7``
      - 3
-     - 22.0
-   * - ``coarse_levels``
-     - 30
-     - 18.0
+     - 17.9
    * - ``core_offsets``
      - 90
-     - 17.7
+     - 15.4
+   * - ``model_tone`` again, for the planted fault ``fine_bit3_undersized``
+     - 3
+     - 15.0
+   * - ``coarse_levels``
+     - 30
+     - 11.7
    * - ``sampler_track``
      - 4
-     - 12.0
-   * - ``amp_agreement`` (core)
-     - 3
-     - 9.1
+     - 11.0
    * - ``power``
      - 1
-     - 5.7
+     - 5.3
    * - ``flow``
      - 1
-     - 5.0
+     - 4.8
+   * - ``amp_agreement`` (core)
+     - 3
+     - 3.9
    * - ``fine_dac_order``, ``fine_dac_steps``, ``fine_steps``, ``comparator_decide``, ``sampler_ron``,
        ``amp_curve``, ``amp_step``, ``sequencer`` and the other two faults
      - 30
-     - 8.9
+     - 7.1
    * - Every bench
      - 207
-     - 336.7
+     - 271.0
 
 The whole converter (``selfcal``, the transistor part of ``segment7`` and ``sampler_check``, ``power``) takes
-about 110 minutes, and the model's benches with their block runs about 165. A ``model_linearity`` sample took
+about 75 minutes, and the model's benches with their block runs about 145. A ``model_linearity`` sample took
 3.2 minutes on average: 1.7 in the sampler's conversion-time run, 0.4 in the fine-array and settling runs,
-0.45 in the comparator runs and 0.55 in the model itself. The previous revision's CI took 3904 and 4503 s and about 400 minutes. The cuts here are the
-partial calibration of ``selfcal`` (9 µs to 5.1 µs), the comparator's second offset found near its first, a
-2 ns step in the sampler's conversion-time run, a 500 ps step in ``fine_steps`` and the two configurations at
-once. The new benches of this revision (the conversion-time sampler in every model run, ``sampler_check``, the
-track-and-hold run and the 48 MHz runs) cost about 90 minutes. What is left over 30 minutes and 200 minutes is
-listed in ``signoff/pending``.
+0.45 in the comparator runs and 0.55 in the model itself. The previous revision's CI took 3904 and 4503 s and
+about 400 minutes. The cuts here are the partial calibration of ``selfcal`` (9 µs to 5.1 µs), the
+comparator's second offset found near its first, a 2 ns step in the sampler's conversion-time run, a 500 ps
+step in ``fine_steps`` and the two configurations at once. The new benches of this revision (the
+conversion-time sampler in every model run, ``sampler_check``, the track-and-hold run and the 48 MHz runs)
+cost about 90 minutes. What is left over 30 minutes and 200 minutes is listed in ``signoff/pending``.
 
 Figures that moved in this revision
 -----------------------------------
@@ -650,7 +652,7 @@ Figures that moved in this revision
 The model's block runs changed (the sampler at the fine sample and its track delay, the 48 MHz runs, the
 settling after saturation, the comparator's offset in each phase, a seed for each block of a sample), and so
 did the SNDR rows' comparator noise and the offset row's definition. Before is the previous revision's CI run,
-after is this one's (revision 6d221c7), each at tt / ss_cold / ff_hot.
+after is this one's (revision 8e3c758), each at tt / ss_cold / ff_hot.
 
 .. list-table::
    :header-rows: 1

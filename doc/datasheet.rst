@@ -18,11 +18,9 @@ Three kinds of figure appear here, and each names its source. Transistor figures
 kit's models, with the sampler and the fine array from their schematics and the core (residue amplifier and
 comparator) from its extracted layout. Model figures come from the real-number SystemVerilog model
 (``model/analog_model.sv``) driven by the unchanged sequencer, whose every parameter is taken from block runs
-of the same cells at the same corner and mismatch sample. Layout figures come from the drawn core. The model's
-figures for the nominal sample are from ``signoff sim signoff/hawsegsar.toml BENCH --samples 0`` runs at each
-corner, made on 2026-12-21 from the sources of this revision. The mismatch figures, the tone figures and the
-transistor figures are from the CI run of ``signoff run`` on a clean clone of this revision, unless a table
-says otherwise.
+of the same cells at the same corner and mismatch sample. Layout figures come from the drawn core. Every
+figure is from the CI run of ``signoff run`` on a clean clone of revision 8e3c758 (``.ci/run``, 2026-12-21),
+unless a table says otherwise; the plots are from ``make model-plots`` runs at tt with no mismatch.
 
 Pins
 ----
@@ -264,7 +262,7 @@ transition to its endpoint input. The scan with the trims at zero steps 1/4 LSB,
 within 1 LSB of every segment boundary and 1/8 LSB elsewhere.
 
 Each figure is the worst of the ten fixed-seed mismatch samples that CI runs at each corner (revision
-6d221c7). Every block of a sample draws its own mismatch, and a sample number gives the same capacitor draws
+8e3c758). Every block of a sample draws its own mismatch, and a sample number gives the same capacitor draws
 at the three corners, so the corners share their draws.
 
 .. list-table::
@@ -471,7 +469,8 @@ summed from the schematics' cap_cmim sizes, take 2047 µm² in the sampler's arr
 64 µm²), 128 µm² in its two top-plate capacitors, 335 µm² in its bootstrap capacitor and 830 µm² in the fine
 array, 3340 µm² in all. That is an estimate from device areas, not a layout, and leaves out the switches,
 their drivers and the wiring. The sequencer, placed and routed by the stock OpenROAD flow (bench ``flow``),
-has 28067 µm² of standard cells at 39 % utilisation, so it is the largest block of the converter.
+has 29070 µm² of standard cells at 39 % utilisation (with the offset mask), so it is the largest block of the
+converter.
 
 
 Noise

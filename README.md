@@ -26,7 +26,7 @@ capacitance. Model figures are from the real-number SystemVerilog model (`model/
 the unchanged sequencer, whose every parameter comes from block runs of the same cells at the same corner and
 mismatch sample. The bench names are those of `signoff/hawsegsar.toml`, and
 `signoff sim signoff/hawsegsar.toml BENCH --corner C` repeats a run. Every figure is from the CI run of
-`signoff run` on a clean clone (`.ci/run`) of revision 6d221c7. INL, DNL and offset are the worst of the ten
+`signoff run` on a clean clone (`.ci/run`) of revision 8e3c758. INL, DNL and offset are the worst of the ten
 fixed-seed mismatch samples that the rows run at each corner. Each block of a sample (sampler, fine array,
 core) draws its mismatch from a seed of its own, and a sample number gives the same capacitor draws at every
 corner, so the three corners share their draws.
@@ -96,12 +96,12 @@ with mismatch at ss_cold, the budgets that the crossings miss, the sampler's HD3
 common mode of the fine array's block run, the bootstrap devices' stress until the sampler is drawn, and CI's
 time.
 
-A whole CI run (`.ci/run` on a clean clone of revision 6d221c7: build, tests and `signoff run` on both
-configurations at once) took 3192 s of wall time and 326 CPU minutes on 8 cores, against the 30 minutes and
+A whole CI run (`.ci/run` on a clean clone of revision 8e3c758: build, tests and `signoff run` on both
+configurations at once) took 2472 s of wall time and 265 CPU minutes on 8 cores, against the 30 minutes and
 200 CPU minutes that CI aims at, and is listed. The runs before this revision took 3904 and 4503 s and about
-400 minutes. The spec stage takes 2310 s with eight runs at a time and the planted faults 869 s after it.
-`doc/corners.rst` has each bench's minutes: the 30 samples of `model_linearity` take 97 minutes and the six
-`selfcal` runs 66.
+400 minutes. The spec stage takes 1898 s with eight runs at a time and the planted faults 562 s after it.
+`doc/corners.rst` has each bench's minutes: the 30 samples of `model_linearity` take 95 minutes and the six
+`selfcal` runs 45.
 
 ## Use
 
