@@ -205,7 +205,7 @@ Mismatch
 Mismatch runs use signoff's fixed seeds, one sample a run, and are rows of ``signoff/hawsegsar.toml``, so CI
 runs them. ``core_offsets`` measures one core (the extracted layout) a run: the amplifier's offset and gain
 from a DC sweep, and the comparator's offset by a 12-step bisection at 0.6 and 0.8 V of common mode. The
-offset trim needed at the segment-0 start is 32·|G/4 - 1| plus the amplifier's output offset plus the
+offset trim needed at the segment-0 start is 32·abs(G/4 - 1) plus the amplifier's output offset plus the
 comparator's offset over α (0.8 taken, against 0.85 to 0.87 measured), in fine LSB with both offsets of the
 worse sign. ``coarse_levels`` converts the sixteen coarse levels of one sampler with the core as load, and
 ``fine_steps`` the seven main bits of one fine array. Each figure below names its row.
@@ -570,7 +570,7 @@ applies it to the input's slope. The figures are from the CI run (``model_tone``
      - 0.016 mV
 
 At ss_cold the delay grows with the input up to about 0.4 V and then levels off, so the quadratic leaves HD5 at
-about -74.5 dBc unfitted (a term in |v| dv/dt would take it). HD3 at ss_cold misses the plan's -72 dBc, and
+about -74.5 dBc unfitted (a term in abs(v)·dv/dt would take it). HD3 at ss_cold misses the plan's -72 dBc, and
 the model's SFDR there follows it (70.5 dB against the stretch row's 66 dB).
 
 CI cost
