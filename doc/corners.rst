@@ -581,7 +581,7 @@ CI cost
 ``/usr/bin/time``. Both configurations run at once, so the core's (``SIGNOFF PASS``, about 3.5 minutes) hides
 inside the converter's spec stage (1898 s), which the planted faults follow (562 s). An earlier run of revision
 6d221c7, whose circuits, benches and figures are the same, took 3192 s and 326 minutes while other runs shared
-the machine for its first minutes. The minutes below are the spans of each run folder's file times in the
+the machine for its first minutes, and a later one of 3743f5d (documents changed only) 2668 s and 293 minutes. The minutes below are the spans of each run folder's file times in the
 8e3c758 run (``scripts/ci_cost.py``), summed over a bench's corners and samples. Each run is one
 single-threaded process and eight ran at a time, so a span is close to that run's CPU time on the loaded
 machine; the flow uses two threads, so its span is less than its CPU time.

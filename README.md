@@ -98,8 +98,9 @@ time.
 
 A whole CI run (`.ci/run` on a clean clone of revision 8e3c758: build, tests and `signoff run` on both
 configurations at once) took 2472 s of wall time and 265 CPU minutes on 8 cores, against the 30 minutes and
-200 CPU minutes that CI aims at, and is listed. The runs before this revision took 3904 and 4503 s and about
-400 minutes. The spec stage takes 1898 s with eight runs at a time and the planted faults 562 s after it.
+200 CPU minutes that CI aims at, and is listed. A second run, of revision 3743f5d (documents changed only),
+took 2668 s and 293 minutes with every figure the same. The runs before this revision took 3904 and 4503 s and
+about 400 minutes. The spec stage takes 1898 s with eight runs at a time and the planted faults 562 s after it.
 `doc/corners.rst` has each bench's minutes: the 30 samples of `model_linearity` take 95 minutes and the six
 `selfcal` runs 45.
 
