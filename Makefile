@@ -52,9 +52,9 @@ $(BUILD)/cosim/power_top.vvp: $(COSIM_SOURCES)
 	@mkdir -p $(BUILD)/cosim
 	iverilog -g2012 -Pconverter_top.CALIBRATE=0 -Pconverter_top.CONVERSIONS=8 -o $@ $(COSIM_SOURCES)
 
-$(BUILD)/cosim/sampler_check_top.vvp: $(COSIM_SOURCES)
+$(BUILD)/cosim/sampler_check_top.vvp: $(COSIM_SOURCES) Makefile
 	@mkdir -p $(BUILD)/cosim
-	iverilog -g2012 -Pconverter_top.CALIBRATE=0 -Pconverter_top.CONVERSIONS=6 -o $@ $(COSIM_SOURCES)
+	iverilog -g2012 -Pconverter_top.CALIBRATE=0 -Pconverter_top.CONVERSIONS=16 -o $@ $(COSIM_SOURCES)
 
 $(BUILD)/cosim/near_nyquist_top.vvp: $(COSIM_SOURCES) Makefile
 	@mkdir -p $(BUILD)/cosim

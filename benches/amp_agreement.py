@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from hawsegsar.blockruns import PERIOD, BlockRunError, amp_at_fine_sample, amp_curve, setting_from_environment  # noqa: E402
 from hawsegsar.settling import amp_settling  # noqa: E402
-from hawsegsar.calibration import CalibrationError, worst_disagreement  # noqa: E402
+from hawsegsar.calibration import CalibrationError, interpolate, worst_disagreement  # noqa: E402
 from hawsegsar.model import amplifier_text, fine_sample_outputs  # noqa: E402
 
 POINTS = [(-60 + 3 * index) * 1e-3 for index in range(41)]
@@ -28,9 +28,15 @@ def main():
     moving = amp_at_fine_sample(setting, POINTS, COARSE_STEP)
     error, worst_u = worst_disagreement(POINTS, moving, modelled)
 
+    # the same transient against the DC curve: what is left unsettled at the fine sample
+    settled = [interpolate(curve.u, curve.a, u) for u in POINTS]
+    unsettled, unsettled_u = worst_disagreement(POINTS, moving, settled)
+
     print(f"max_error_mv = {error * 1e3:.4f}")
     print(f"worst_u_mv = {worst_u * 1e3:.1f}")
     print(f"tau_ns = {tau * 1e9:.4f}")
+    print(f"settle_error_mv = {unsettled * 1e3:.4f}")
+    print(f"settle_worst_u_mv = {unsettled_u * 1e3:.1f}")
     for u, transient, model in zip(POINTS, moving, modelled):
         print(f"u {u * 1e3:+6.1f} mV: core {transient * 1e3:9.3f} mV, model {model * 1e3:9.3f} mV, "
               f"difference {(transient - model) * 1e3:+.4f} mV")

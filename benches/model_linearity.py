@@ -9,13 +9,14 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from hawsegsar.blockruns import BlockRunError, setting_from_environment  # noqa: E402
 from hawsegsar.characterise import characterise  # noqa: E402
-from hawsegsar.linearity import code_density_transitions, linearity  # noqa: E402
+from hawsegsar.linearity import RESOLVED_STEP, code_density_transitions, linearity, resolved_linearity  # noqa: E402
 from hawsegsar.measure import LSB_VOLTS, MeasurementError  # noqa: E402
-from hawsegsar.model import CLOCK_2MSPS, build, parameter_text, run  # noqa: E402
+from hawsegsar.model import CLOCK_2MSPS, build, loads_text, parameter_text, run  # noqa: E402
 
 # The scan runs past both ends of the range. Within 1 LSB of every segment boundary (and so of every coarse
-# transition, each of which is also one) the step is 1/32 LSB, elsewhere 1/8 LSB. With the trims at zero the
-# gain is off by up to about 40 LSB, so that scan runs further.
+# transition, each of which is also one) the step is 1/32 LSB, elsewhere 1/8 LSB, and dense scans then take
+# every transition that could set a worst figure to 1/32 LSB. With the trims at zero the gain is off by up to
+# about 40 LSB, so that scan runs further.
 SPAN = (-12.0, 1036.0)
 BEFORE_SPAN = (-48.0, 1072.0)
 DENSE_STEP, SPARSE_STEP = 1 / 32, 1 / 8
@@ -37,6 +38,19 @@ DIRECTED_CORNERS = ("ss_cold", "ff_hot")
 
 def figures_of(levels, codes):
     return linearity(code_density_transitions(levels, codes))
+
+
+def resolved_figures(image, setting, name, parameters, seed, levels, result):
+    """Linearity with its worst figures sampled every RESOLVED_STEP, by dense scans at the run's own trims."""
+    loads = loads_text(result.calibration)
+    scans = []
+
+    def convert(dense):
+        scans.append(len(dense))
+        return run(image, setting.folder, f"{name}_dense_{len(scans)}", parameters, CLOCK_2MSPS, seed + len(scans),
+                   calibrate=False, loads=loads, levels=dense).codes
+
+    return resolved_linearity(levels, result.codes, convert), scans
 
 
 def segment_errors(found):
@@ -64,7 +78,8 @@ def directed_cases(image, setting, figures, seed):
                                      "comparator_offset_fine": figures.comparator_offset_fine + forced_offset})
         result = run(image, setting.folder, f"directed_{number}", parameters, CLOCK_2MSPS, seed + 2000 + number,
                      levels=levels)
-        found = figures_of(levels, result.codes)
+        found, _ = resolved_figures(image, setting, f"directed_{number}", parameters, seed + 4000 + 100 * number,
+                                    levels, result)
         coarse_missing = [code for code in found.missing_codes if min(code % 64, 64 - code % 64) <= 1]
         results.append((case["name"], found, result.calibration, coarse_missing))
     return results
@@ -84,7 +99,7 @@ def main():
     levels = scan_levels()
     after = run(image, setting.folder, "after", parameters, CLOCK_2MSPS, seed + 1000, calibrate=True, levels=levels)
     uncalibrated = figures_of(coarse_levels, before.codes)
-    calibrated = figures_of(levels, after.codes)
+    calibrated, scans = resolved_figures(image, setting, "after", parameters, seed + 3000, levels, after)
     for name, found in (("linearity.dat", calibrated), ("linearity_before.dat", uncalibrated)):
         (setting.folder / name).write_text("".join(
             f"{code} {inl:.5f} {dnl:.5f}\n" for code, inl, dnl in zip(range(1, 1023), found.inl, found.dnl)))
@@ -119,7 +134,10 @@ def main():
         for name, found, calibration, missing in directed:
             print(f"directed case {name}: INL {found.inl_max_lsb:+.3f} LSB, DNL {found.dnl_min_lsb:+.3f} LSB, "
                   f"offset codes {calibration.offsets}, rail {calibration.rail}, missing codes {found.missing_codes}")
-    print(f"conversions = {len(levels) + len(coarse_levels)}")
+    print(f"conversions = {len(levels) + len(coarse_levels) + sum(scans)}")
+    print(f"INL and DNL after calibration sampled every {RESOLVED_STEP:g} LSB at the transitions that set their "
+          f"worst figures ({len(scans)} dense scans, {sum(scans)} levels); the directed cases likewise; the "
+          f"figures before calibration every {BEFORE_STEP:g} LSB")
     print(f"offset codes {after.calibration.offsets}, slope codes {after.calibration.slopes}")
     clock = figures.first
     print(f"k {clock.sampler.k:.4f}, alpha {clock.fine.alpha:.4f}, tau {clock.coarse_settling.tau * 1e9:.3f} ns "

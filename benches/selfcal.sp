@@ -83,7 +83,7 @@ xadc vinp vinn vrefp vrefn vcmt ibias clk track hold_top follow reset_top centre
 + decision decision_b vdd 0 hawsegsar
 
 .save v(xadc.fine_topp) v(xadc.fine_topn) v(a_follow) v(a_track) v(a_valid) v(clk)
-.tran 1n 5.1u
+.tran 1n 7.76u
 .control
 run
 wrdata selfcal.dat v(xadc.fine_topp) v(xadc.fine_topn) v(a_follow) v(a_track) v(a_valid) v(clk)

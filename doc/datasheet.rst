@@ -7,8 +7,10 @@ of gain near 4, and resolves the amplifier output with a 7-bit fine capacitive D
 The amplifier's nonlinearity is corrected by piecewise-linear segment calibration: 8 segments, each with an
 offset code and a slope code, found by the sequencer's own binary search against precise endpoint inputs.
 
-A conversion takes 16 clocks. The input is tracked for three clocks, and then the four coarse decisions are
-made through the amplifier, with the fine array holding the amplifier's zero-input output so that the
+A conversion takes 16 clocks. The input is tracked for three clocks through NMOS switches onto the coarse
+array's bottom plates. Each side's switches share one bootstrapped gate that rides about 0.9 vdd above the
+input, so their on-resistance stays between 15 and 25 Ω over the input range at every corner. Then the four
+coarse decisions are made through the amplifier, with the fine array holding the amplifier's zero-input output so that the
 amplifier's own offset cancels. In the transfer clock the centre half-unit switches in, the amplifier
 settles, and the fine array samples its output (the fine sample). The first three fine decisions choose a
 segment at each segment's calibrated start level, and the last four resolve the code within it with that
@@ -72,9 +74,12 @@ A calibration runs with mode = 1. The sequencer asks for each endpoint on cal_po
 start once the endpoint has settled. It searches the offset of every segment that the offset mask selects (9
 steps each, 18-clock frames) with the input at the segment start, and then the slope of every segment that the
 slope mask selects (6 steps each) with the input at the segment's end. Both masks select all eight segments
-after reset. A partial calibration serves the inputs whose segment searches pass only through the selected
-segments: an input in segment 7 meets the offsets of segments 4, 6 and 7 and the slope of segment 7, so
-offset mask 8'hd0 and slope mask 8'h80 calibrate it in four frames instead of sixteen. Every corner
+after reset. A partial calibration serves the inputs whose searches pass only through the selected segments.
+An input in segment 7 of coarse 5 meets the offsets of segments 4, 6 and 7 and the slope of segment 7. An input
+within the coarse decision's error budget of the coarse 5/6 transition may also resolve as coarse 6, and then
+its segment search passes segments 4, 2 and 1 and it converts in segment 0. The selfcal bench's top two inputs
+(382.8 and 383.65 LSB) are such inputs, so it calibrates the offsets of segments 0, 1, 2, 4, 6 and 7 and the
+slopes of segments 0 and 7 (offset mask 8'hd7, slope mask 8'h81), eight frames instead of sixteen. Every corner
 recalibrates before it is measured.
 
 Key parameters
@@ -147,7 +152,7 @@ typical figure is at tt. A figure with mismatch is a sigma or a worst case over 
      -
      - mW
      - ``power``, transistors with the extracted core
-   * - Segment-7 conversion error after a calibration of segments 4, 6 and 7
+   * - Segment-7 conversion error after a calibration of the segments its inputs can meet
      - 0
      - 0
      - 0
@@ -429,8 +434,8 @@ the same CI run):
      - 70.2
      - 86.9
 
-At ss_cold the sampling gates' on-resistance makes the track delay grow with the input, and its HD3 misses the
-plan's -72 dBc. It sets the converter's SFDR there.
+The bootstrapped sampling switches keep the track delay nearly independent of the input, so the held samples'
+harmonics lie 25 dB or more below the plan's -72 dBc at every corner.
 
 The Walden figure of merit, P / (2^ENOB · fs), is 247 fJ per conversion step at 2 MS/s with the 0.361 mW of
 the ``power`` run at tt and the ENOB of the 0.6 mV comparator noise. Power at 3 MS/s was not simulated. About

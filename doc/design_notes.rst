@@ -267,3 +267,69 @@ zero. The conversion right after a partial calibration then saw the amplifier's 
 coarse trial and resolved an input of 123.6 LSB as code 992. It passed with one parameter file and failed with
 the next, where the comparator's coarse offset changed sign by 0.05 mV. The copy now has room for the model's
 2048 points and refuses a longer curve.
+
+selfcal calibrated too few segments
+-----------------------------------
+
+To save time, selfcal calibrated only the offsets of segments 4, 6 and 7 and the slope of segment 7 (offset mask
+8'hd0, slope mask 8'h80), the segments that a segment-7 input of coarse 5 meets. Its two top inputs, 382.8 and
+383.65 LSB, lie within 1.2 LSB of the coarse 5/6 transition, where the uncalibrated coarse decision sees 1.6 to
+1.9 mV against a comparator offset sigma of 2.4 to 2.55 mV. In about a quarter of mismatch draws the converter
+resolves them as coarse 6, which is a legitimate redundant path. The segment search then goes through segments
+4, 2 and 1 and converts in segment 0, whose trims were still at reset. `make selfcal` at tt resolved 383.65 LSB
+in mismatch sample 1 as coarse 6, segment 0, code 385, which is 2 LSB off. On the model at tt
+(``tests/cases/model_tt.parameters``, noise off) with the comparator's coarse offset forced to +3 sigma
+(7.65 mV), the old masks give codes 387 for both inputs, 5 and 4 LSB off. We now calibrate the offsets of
+segments 0, 1, 2, 4, 6 and 7 and the slopes of segments 0 and 7 (masks 8'hd7 and 8'h81). That is eight frames
+instead of four, and the run grows from 5.1 to 7.76 µs. With the new masks the same directed cases, +3 and -3
+sigma, convert every input to its ideal code (``tests/test_selfcal_paths.py``, which also checks that the old
+masks still miss).
+
+The sampler's third harmonic at ss_cold
+---------------------------------------
+
+At ss_cold the track's HD3 was -70.2 dBc against the plan's -72 dBc. The sampling transmission gates' R_on
+peaked at mid-input (102 Ω at 0.6 V against 9 to 22 Ω near the ends), so the track delay grew with the square
+of the input. We ran the track-and-hold block run at ss_cold on each candidate. Wider gates ran out of effect
+because their channel and junction capacitance on the bottom plates grows with them (-72.3 dBc at 1.5 times
+and -73.4 dBc at twice the width). A 5 Ω source in place of 50 Ω gained 0.7 dB, and other channel lengths did
+no better for the same gate area. An ideal bootstrapped gate on NMOS-only switches gave -117 dBc. The sampling
+switches are now NMOS only, 4/0.13 µm per unit, with one bootstrapped gate per side on a 1.35 pF MIM cap that
+holds the gate about 0.9 vdd above the input. R_on is 17 to 25 Ω over the input range and HD3 is -102 dBc at
+ss_cold. The bootstrap's nodes float in track, so ngspice's direct Newton start from 0 V diverged on some decks,
+and the operating point now goes straight to gmin stepping (``noopiter``) with a ``.nodeset`` inside the
+sampler. The sampling error rose from 0.114 to 0.147 LSB at ss_cold, still inside 0.25 LSB, and the cause is
+not known yet.
+
+The fine array's block run and the comparator's reset
+-----------------------------------------------------
+
+The fine array's block run put the fine top plates' common mode 50 to 90 mV below the whole converter's,
+because it loaded them with fixed 75 fF capacitors in place of the comparator. In the converter the plates are
+released on the falling clock edge while the comparator still holds the previous decision. A few hundred
+picoseconds later its reset empties the input pair's channel onto the floating plates and lifts their common
+mode (0.700 to 0.789 V at tt, against 0.723 V in the old block run). The block run now clocks the real
+comparator in clocks 2 and 7 and reads every figure at a decision instant. It gives the converter's common mode
+within 2.1 mV at tt, ss_cold and ff_hot, in the fine phase and at the first coarse decision. The old run also
+took its range over the whole fine phase, switching spikes included, which made it 11 to 26 mV wide where the
+decisions see less than 1.5 mV. The comparator's load at a decision instant is about 30 fF a side, so alpha
+rose by about 6 % (0.849 to 0.902 at tt). The comparator in this run draws its mismatch from the fine array's
+seed.
+
+A sampler check that could not fail
+-----------------------------------
+
+``sampler_check`` converted at the block run's own points, where the model reads the block run back, and
+passed at 0.029 LSB against 0.1 LSB, while a model without the sampling error would have read at most
+0.076 LSB. It now converts each checked code at the two points, their midpoint and 15 mV outside each, after a
+lead-in conversion, and reads the top plates 0.2 ns before the fine-sample edge as the block run does. Read as
+follow fell, the edge had already kicked the end codes' plates by about 0.013 LSB. The first conversion after
+reset read -790 mV 0.32 LSB off at ss_cold, so the lead-in goes ahead. The block run's step went from 2 to 1 ns.
+On the old transmission-gate sampler the check could still not tell the two models apart at tt and ff_hot,
+because the block run and the converter differed by a gain of up to 6e-4 inside each code and an offset near
+0.015 LSB at code 8, as much as the sampling error itself. With the bootstrapped sampling switches the sampling
+error that the model adds at the checked inputs grew to 0.046, 0.065 and 0.032 LSB (tt, ss_cold, ff_hot), the
+converter agrees with the model within 0.013, 0.022 and 0.018 LSB, and a model without the error reads 0.041,
+0.060 and 0.035 LSB. The limit is now 0.03 LSB, below the added error at every corner, so that model fails the
+row everywhere. The figures are from ``signoff sim`` runs of ``sampler_check`` at each corner (schematic sampler
+and fine array, extracted core), recorded in ``tests/cases/sampler_check.json``, which the row's test reads.

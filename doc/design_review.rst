@@ -5,7 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 requirements and the plan. They worked concrete cases through it by hand and reported faults that they could
 show. A second reading of the plan added three cases (R1 to R3), a reading of the first circuit, run at the
 crossings of the specification's ranges, added two more (DR11 and DR12), and a reading of the model against
-the transistor benches added five (DR13 to DR17). The table keeps each failing case,
+the transistor benches added five (DR13 to DR17), and a reading of the model's new block runs added three
+(DR18 to DR20). The change of the sampling switches to bootstrapped NMOS was read the same way (C1). The table
+keeps each failing case,
 its severity, the fix, and the test or run that covers it. "Pending" means the covering run comes with a part
 that is not built yet (the drawing of the sampler and the fine array) and is listed in ``signoff/pending``.
 
@@ -192,7 +194,9 @@ that is not built yet (the drawing of the sampler and the fine array) and is lis
      - The sampler, fine-step and settling runs (``benches/model/fine_steps.sp`` and ``amp_settling.sp``) take
        the clock period as a parameter and are read at that clock's decision instant. The settling run adds a
        step from a saturating trial (0.3 V) to a near one, and the model's coarse-decision time constant
-       grows with the step's size up to the saturated one. The amplifier curve now spans the trials' whole
+       moves linearly with the step's size from the small step's to the saturated one. The saturated one is
+       not always the longer: at tt it is 1.79 ns against 2.11 ns for the small step
+       (``tests/cases/model_tt.parameters``). The amplifier curve now spans the trials' whole
        input range (-0.7 to 0.7 V).
      - ``model_tone`` at 3 MS/s from its own 48 MHz block runs (stretch row ``sndr_3msps_model``).
    * - DR16
@@ -203,7 +207,7 @@ that is not built yet (the drawing of the sampler and the fine array) and is lis
      - The SNDR rows use the larger of the estimate and the plan's 0.6 mV, and ``model_tone`` prints the
        estimate's SNDR beside them. The offset is taken at each phase's common mode (the coarse decisions' is
        read from the fine-array run in clock 3) and applied in that phase. Each block of a sample draws from
-       its own seed (four times the sample's seed plus one for the core, two for the sampler, three for the
+       its own seed (three times the sample's seed plus one for the core, two for the sampler, three for the
        fine array), written before the corner's header because ngspice keeps the first seed it reads.
      - ``model_tone`` (``sndr_model``, ``sndr_noise_estimate_db``), ``model_linearity``, and
        ``tests/test_modelruns.py`` for the seeds.
@@ -213,8 +217,52 @@ that is not built yet (the drawing of the sampler and the fine array) and is lis
      - minor
      - ``offset_lsb`` is now the offset of the least-squares line through every transition, read at
        mid-scale, and the MSB transition error T[512] - 512 is printed beside it. The datasheet says that the
-       corners share their draws. The distribution over 100 draws is a recorded run outside CI.
+       corners share their draws. CI runs ten draws a corner, and the three corners share them. No 100-draw
+       distribution has been run yet.
      - Row ``offset_model`` (``model_linearity``); ``tests/test_linearity.py`` for the fit.
+   * - DR18
+     - selfcal calibrated the offsets of segments 4, 6 and 7 and the slope of segment 7 only. Its inputs at
+       382.8 and 383.65 LSB lie within 1.2 LSB of the coarse 5/6 transition, inside the coarse decision's
+       error budget, and may resolve as coarse 6. That path searches segments 4, 2 and 1 and converts in
+       segment 0 with its trims at reset, so ``make selfcal`` at tt converted 383.65 LSB of mismatch sample
+       1 as code 385.
+     - serious
+     - selfcal calibrates the offsets of segments 0, 1, 2, 4, 6 and 7 and the slopes of segments 0 and 7
+       (masks 8'hd7 and 8'h81), every segment that either path meets. The run grows from 5.1 to 7.76 µs.
+     - ``tests/test_selfcal_paths.py``: selfcal's four inputs on the model at tt with the comparator's coarse
+       offset forced to +3 and -3 sigma, each at its ideal code, and the old masks 5 LSB off at +3 sigma.
+       ``selfcal`` at tt with its two mismatch samples: sample 1 now converts 383.65 LSB as coarse 6,
+       segment 0, code 383. The selfcal rows in CI.
+   * - DR19
+     - This table recorded DR17 as covered by a 100-draw run outside CI that had not been made.
+     - serious
+     - The table cites only runs that were made. DR17 now cites the ten draws a corner of CI, shared by the
+       corners, and will cite the 100-draw record when it is made.
+     - DR17's entry above.
+   * - DR20
+     - ``sampler_check`` converted only at the block run's own points and passed at 0.021 to 0.029 LSB
+       against 0.1 LSB, while the model's sampling error there was 0.037 to 0.047 LSB, so a model without it
+       would have passed too.
+     - minor
+     - Each checked code is converted at the two points, their midpoint and 15 mV outside each, after a
+       lead-in conversion, and read 0.2 ns before the fine-sample edge as the block run is. The block run's
+       step is 1 ns. The limit is 0.03 LSB, below the error that the model adds at every corner.
+     - Row ``sampler_conversion_error``: 0.013, 0.022 and 0.018 LSB at tt, ss_cold and ff_hot, where a model
+       without the error reads 0.041, 0.060 and 0.035 LSB. ``tests/test_sampler_check.py`` on the recorded
+       runs.
+   * - C1
+     - The sampling switches are NMOS with one bootstrapped gate per side in place of transmission gates, to
+       meet the plan's HD3 at ss_cold (DR7, DR14). Cases read through: the first frame after a DC start
+       samples through a gate that has not been boosted yet; edges put up to about 1.5 V across some
+       bootstrap devices at ff_hot; the bootstrap's floating nodes stopped ngspice's operating point on some
+       decks; the reshuffled mismatch draws move every mismatch figure of the sampler.
+     - minor
+     - Every bench converts or holds a lead-in frame before its measured ones, except ``coarse_levels``, whose
+       first frame at code 0 reads in line with the other levels. The edge stress joins the pending
+       ``sampler_bootstrap_stress``. The operating point goes straight to gmin stepping (``noopiter``) with a
+       ``.nodeset`` in the sampler, and all 24 operating points of the sampler's benches were checked. The
+       MSB step's sigma over the 30 draws, 0.224 LSB against 0.22, is listed in ``signoff/pending``.
+     - ``sampler_ron``, ``sampler_track`` and the held-sample rows at every corner; ``coarse_levels``.
 
 The sampler figures in DR11 and DR12 are from ``signoff sim`` runs of ``sampler_track`` on the schematic
 sampler with the extracted core as load. No requirement or limit was eased by any fix.

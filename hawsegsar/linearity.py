@@ -117,3 +117,83 @@ def linearity(transitions):
         gain_error_lsb=span - (TOP_CODE - 1),
         missing_codes=missing,
     )
+
+
+# Worst figures resolved by dense scans
+
+RESOLVED_STEP = 1 / 32
+MOST_REFINEMENTS = 12
+FIRST_PASS_WIDTH = 16
+
+
+def _transition_errors(levels, transitions):
+    """Largest error of each read transition, half the spacing of the samples on either side of it."""
+    spacing = numpy.diff(levels)
+    errors = {}
+    for code, level in transitions.items():
+        index = int(numpy.clip(numpy.searchsorted(levels, level), 1, len(levels) - 1))
+        around = spacing[max(index - 2, 0):index + 1]
+        errors[code] = float(around.max()) / 2
+    return errors
+
+
+def _candidates(found, errors, resolved, width):
+    """Transitions to scan densely next: of those whose reading, within its error, could still set a worst
+    figure beyond the worst that dense transitions already give, the `width` that could go furthest, for each
+    of the INL, the lowest DNL and the highest DNL."""
+    fine = {code for code, error in errors.items() if error <= resolved / 2 + 1e-9}
+
+    # the end points set the line that every INL and DNL is read against
+    wanted = {1, TOP_CODE} - fine
+
+    inl = {code: abs(value) for code, value in zip(range(1, FULL_SCALE_CODES), found.inl)}
+    settled = max((inl[code] for code in fine), default=-math.inf)
+    reach = {code: inl[code] + errors[code] for code in inl if code not in fine}
+    wanted |= set(sorted((code for code in reach if reach[code] > settled), key=reach.get, reverse=True)[:width])
+
+    dnl = dict(zip(range(1, FULL_SCALE_CODES - 1), found.dnl))
+    both = {code for code in dnl if code in fine and code + 1 in fine}
+    coarse = [code for code in dnl if code not in both]
+    error = {code: errors[code] + errors[code + 1] for code in coarse}
+    for sign, settled in ((1, min((dnl[code] for code in both), default=math.inf)),
+                          (-1, -max((dnl[code] for code in both), default=-math.inf))):
+        reach = {code: sign * dnl[code] - error[code] for code in coarse}
+        beyond = sorted((code for code in coarse if reach[code] < settled), key=reach.get)[:width]
+        for code in beyond:
+            wanted |= {code, code + 1} - fine
+    return wanted
+
+
+def resolved_linearity(levels, codes, convert, resolved=RESOLVED_STEP):
+    """Linearity of a ramp whose worst INL and DNL (both ends) are read from transitions sampled every
+    `resolved` LSB or closer.
+
+    Each pass scans a window around the transitions that could still set a worst figure, at the points of the
+    resolved step's grid that the ramp lacks, with convert(levels) giving their codes. Levels must lie on that
+    grid. A pass takes twice as many transitions as the one before, the furthest first. A ramp that needs more than MOST_REFINEMENTS passes fails."""
+    grid = {round(level / resolved): code for level, code in zip(levels, codes)}
+    if any(abs(key * resolved - level) > 1e-9 for key, level in zip(grid, levels)) or len(grid) != len(levels):
+        raise MeasurementError(f"the ramp's levels are not distinct points of a {resolved:g} LSB grid")
+    for refinement in range(MOST_REFINEMENTS + 1):
+        keys = sorted(grid)
+        ramp = numpy.array([key * resolved for key in keys])
+        transitions = code_density_transitions(ramp, [grid[key] for key in keys])
+        found = linearity(transitions)
+        errors = _transition_errors(ramp, transitions)
+        wanted = _candidates(found, errors, resolved, FIRST_PASS_WIDTH << refinement)
+        if not wanted:
+            return found
+        window = set()
+        for code in wanted:
+            reach = errors[code] + resolved
+            window |= set(range(math.floor((transitions[code] - reach) / resolved),
+                                math.ceil((transitions[code] + reach) / resolved) + 1))
+        window = sorted(key for key in window if keys[0] < key < keys[-1] and key not in grid)
+        if not window:
+            raise MeasurementError(f"transitions {sorted(wanted)[:4]} are not resolved, yet their windows are scanned")
+        added = convert([key * resolved for key in window])
+        if len(added) != len(window):
+            raise MeasurementError(f"{len(window)} levels scanned densely but {len(added)} codes came back")
+        grid.update({key: _code(code) for key, code in zip(window, added)})
+    raise MeasurementError(f"the worst figures are still not resolved to {resolved:g} LSB after "
+                           f"{MOST_REFINEMENTS} dense scans")

@@ -59,21 +59,21 @@ FINE_CLOCKS = 9 + 2 * len(FINE_BITS) + 1
 
 
 def fine_steps(setting, output_common_mode, period=PERIOD):
-    """(FineArray referred to the amplifier output, (least, most) top-plate common mode in the fine phase, the
-    top plates' common mode in the coarse decisions), with every fine level read at the decision instant of a
-    clock of this period."""
+    """(FineArray referred to the amplifier output, (least, most) top-plate common mode at the fine decisions, the
+    top plates' common mode at the first coarse decision), every figure read at the decision instant of a clock
+    of this period with the comparator clocked."""
     body = deck_body(DECKS / "fine_steps.sp", {"period": f"{period:.9g}", "amp_cm": f"{output_common_mode:.6g}"})
     return fine_array_from_log(run_deck(setting, run_name("fine_steps", period), body, "fine_dac"))
 
 
 def fine_array_from_log(text):
-    names = ["top_before", "top_after", "input_before", "input_after", "input_sampled", "common_min", "common_max",
-             "coarse_common"]
-    names += [f"top_{clock}" for clock in range(FINE_FIRST_CLOCK, FINE_CLOCKS)]
+    clocks = range(FINE_FIRST_CLOCK, FINE_CLOCKS)
+    names = ["top_before", "top_after", "input_before", "input_after", "input_sampled", "coarse_common"]
+    names += [f"top_{clock}" for clock in clocks] + [f"common_{clock}" for clock in clocks]
     figures = read_figures(text, names)
-    tops = [figures[f"top_{clock}"] for clock in range(FINE_FIRST_CLOCK, FINE_CLOCKS)]
-    array = fine_array_from_tops(figures, tops)
-    return array, (figures["common_min"], figures["common_max"]), figures["coarse_common"]
+    array = fine_array_from_tops(figures, [figures[f"top_{clock}"] for clock in clocks])
+    common = [figures[f"common_{clock}"] for clock in clocks]
+    return array, (min(common), max(common)), figures["coarse_common"]
 
 
 # residue amplifier settling into the fine array

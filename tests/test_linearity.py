@@ -5,7 +5,7 @@ import math
 import numpy
 import pytest
 
-from hawsegsar.linearity import code_density_transitions, linearity
+from hawsegsar.linearity import code_density_transitions, linearity, resolved_linearity
 from hawsegsar.measure import MeasurementError
 
 IDEAL = numpy.arange(1, 1024, dtype=float)
@@ -192,3 +192,62 @@ def test_bad_ramp_fails(levels, codes):
 def test_bad_transitions_fail(transitions):
     with pytest.raises(MeasurementError):
         linearity(transitions)
+
+
+# worst figures resolved by dense scans
+
+def grid_ramp(step, start=-2.0, stop=1026.0):
+    """Levels on multiples of the step, as the model's scans are."""
+    return list(start + numpy.arange(round((stop - start) / step)) * step)
+
+
+def converter(changes):
+    transitions = numpy.array([with_levels(changes)[code] for code in range(1, 1024)])
+    scanned = []
+
+    def convert(levels):
+        scanned.append(len(levels))
+        return list(quantise(numpy.asarray(levels), transitions))
+
+    return transitions, convert, scanned
+
+
+@pytest.mark.parametrize("changes", [{300: 300.4, 700: 699.77}, {300: 299.77, 700: 700.4}])
+def test_resolved_worst_figures_known_answer(changes):
+    # +0.4 LSB at one transition and -0.23 at another, in either order: INL +0.4, DNL -0.4 and +0.4
+    transitions, convert, scanned = converter(changes)
+    levels = grid_ramp(1 / 4)
+    coarse = linearity(code_density_transitions(levels, quantise(numpy.asarray(levels), transitions)))
+    assert coarse.inl_max_lsb != pytest.approx(0.4, abs=1 / 32)
+    found = resolved_linearity(levels, list(quantise(numpy.asarray(levels), transitions)), convert)
+    assert found.inl_max_lsb == pytest.approx(0.4, abs=1 / 32)
+    assert found.dnl_min_lsb == pytest.approx(-0.4, abs=1 / 32)
+    assert found.dnl_max_lsb == pytest.approx(0.4, abs=1 / 32)
+    assert 0 < sum(scanned) < 2000
+
+
+def test_resolved_worst_keeps_its_sign():
+    transitions, convert, _ = converter({500: 499.6})
+    levels = grid_ramp(1 / 8)
+    found = resolved_linearity(levels, list(quantise(numpy.asarray(levels), transitions)), convert)
+    assert found.inl_max_lsb == pytest.approx(-0.4, abs=1 / 32)
+
+
+def test_resolution_needs_levels_on_its_grid():
+    levels = [level + 0.01 for level in grid_ramp(1 / 4)]
+    with pytest.raises(MeasurementError):
+        resolved_linearity(levels, list(quantise(numpy.asarray(levels))), lambda dense: list(quantise(numpy.asarray(dense))))
+
+
+def test_dense_scan_that_returns_too_few_codes_fails():
+    transitions, _, _ = converter({300: 300.4})
+    levels = grid_ramp(1 / 4)
+    with pytest.raises(MeasurementError):
+        resolved_linearity(levels, list(quantise(numpy.asarray(levels), transitions)), lambda dense: [0] * (len(dense) - 1))
+
+
+def test_dense_scan_with_garbled_codes_fails():
+    transitions, _, _ = converter({300: 300.4})
+    levels = grid_ramp(1 / 4)
+    with pytest.raises(MeasurementError):
+        resolved_linearity(levels, list(quantise(numpy.asarray(levels), transitions)), lambda dense: [2000] * len(dense))

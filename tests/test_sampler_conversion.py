@@ -159,4 +159,5 @@ def test_deck_starts_with_its_title_and_reads_its_schedule():
     body = sampler_conversion.deck_body("sampler_conversion_48mhz", 0.5e-9)
     assert ".include sampler_conversion_48mhz.inc" in body
     assert "tran 0.1n $&stop 0 5e-10" in body
+    assert "tran 0.1n $&stop 0 1n\n" in sampler_conversion.deck_body("sampler_conversion_32mhz")
     assert not body.startswith("sampler_conversion:") and ".end\n" not in body.replace(".endc", "")

@@ -165,21 +165,32 @@ def test_missing_or_garbled_amp_reading_fails():
         steps_from_log(amp_log(garble="small_settled"))
 
 
-def fine_log(skip=None):
+def fine_log(skip=None, garble=None, common=None):
     figures = {"top_before": 0.0, "top_after": 0.085, "input_before": 0.0, "input_after": 0.1, "input_sampled": 0.0,
-               "common_min": 0.71, "common_max": 0.73, "coarse_common": 0.702}
+               "coarse_common": 0.702}
     figures.update({f"top_{clock}": -0.0035 for clock in range(FINE_FIRST_CLOCK, FINE_CLOCKS)})
     figures["top_9"] = 0.1665
-    return "\n".join(f"{name} = {value:e}" for name, value in figures.items() if name != skip)
+    figures.update({f"common_{clock}": 0.79 for clock in range(FINE_FIRST_CLOCK, FINE_CLOCKS)})
+    figures.update(common or {})
+    return "\n".join(f"{name} = {'nan' if name == garble else f'{value:e}'}" for name, value in figures.items()
+                     if name != skip)
 
 
 def test_fine_log_reads_back():
-    array, common, coarse_common = fine_array_from_log(fine_log())
+    array, common, coarse_common = fine_array_from_log(fine_log(common={"common_9": 0.781, "common_40": 0.797}))
     assert array.alpha == pytest.approx(0.85)
     # seg2 is set in the baseline, so clearing it raises the top plates by alpha times its step
     assert array.steps["seg2"] == pytest.approx(0.17 / 0.85)
-    assert common == (0.71, 0.73)
+    assert common == pytest.approx((0.781, 0.797))
     assert coarse_common == 0.702
+
+
+def test_fine_common_mode_spans_every_decision_in_either_order():
+    last = FINE_CLOCKS - 1
+    early_high = fine_log(common={f"common_{FINE_FIRST_CLOCK}": 0.82, f"common_{last}": 0.76})
+    early_low = fine_log(common={f"common_{FINE_FIRST_CLOCK}": 0.76, f"common_{last}": 0.82})
+    assert fine_array_from_log(early_high)[1] == pytest.approx((0.76, 0.82))
+    assert fine_array_from_log(early_low)[1] == pytest.approx((0.76, 0.82))
 
 
 def test_missing_fine_reading_fails():
@@ -187,6 +198,10 @@ def test_missing_fine_reading_fails():
         fine_array_from_log(fine_log(skip=f"top_{FINE_CLOCKS - 1}"))
     with pytest.raises(BlockRunError):
         fine_array_from_log(fine_log(skip="coarse_common"))
+    with pytest.raises(BlockRunError):
+        fine_array_from_log(fine_log(skip=f"common_{FINE_FIRST_CLOCK}"))
+    with pytest.raises(BlockRunError):
+        fine_array_from_log(fine_log(garble=f"common_{FINE_CLOCKS - 1}"))
 
 
 # decks
@@ -200,6 +215,14 @@ def test_decks_take_either_clock():
         assert ".param period=20.8333333n" in body
         assert "31.25n" not in body
         assert "period/2" in body
+
+
+def test_fine_steps_loads_the_top_plates_with_the_clocked_comparator():
+    body = deck_body(DECKS / "fine_steps.sp", {"period": "31.25n"})
+    assert "ccomparator" not in body
+    core = [line.split() for line in body.splitlines() if line.startswith("xcore ")]
+    assert len(core) == 1 and core[0][6:9] == ["topp", "topn", "clk"]
+    assert " min " not in body and " max " not in body
 
 
 def test_deck_without_the_parameter_fails(tmp_path):

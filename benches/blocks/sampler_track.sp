@@ -79,7 +79,7 @@ cloadp amp_outp vss 0.8p
 cloadn amp_outn vss 0.8p
 
 .control
-save v(topp) v(topn) v(vdd) v(vcmt) v(xdut.top_reset_b) v(xdut.short_gate) v(xdut.sample_on) v(xdut.sample_on_b) v(xdut.convert_b)
+save v(topp) v(topn) v(vdd) v(vcmt) v(xdut.top_reset_b) v(xdut.short_gate) v(xdut.sample_gate_p) v(xdut.sample_gate_n) v(xdut.convert_b)
 let lsb = 1.5625m
 * frame start, as in the .param above
 let start = 62.5n
@@ -195,20 +195,23 @@ foreach run 1 2 3 4 5
   meas tran cm_step find top_mean at=$&t_step > /dev/null
   let step = cm_step / 1m
 
-  * top plates open, then TGs, then references
+  * Top plates open, then the sampling gates, then references. The sampling gates are bootstrapped, so
+  * each one starts to open when it falls 0.1 vdd below its level in track.
   let t_release = start + 80n
   let reset_p_gate = v(xdut.top_reset_b)
   let reset_n_gate = v(xdut.short_gate)
-  let tg_p_gate = v(xdut.sample_on_b)
-  let tg_n_gate = v(xdut.sample_on)
+  let tg_p_gate = v(xdut.sample_gate_p)
+  let tg_n_gate = v(xdut.sample_gate_n)
   let ref_gate = v(xdut.convert_b)
-  let tg_p_hold = 0.1 * vdd_level
-  let tg_n_hold = 0.9 * vdd_level
+  meas tran tg_p_track find tg_p_gate at=$&t_release > /dev/null
+  meas tran tg_n_track find tg_n_gate at=$&t_release > /dev/null
+  let tg_p_hold = tg_p_track - 0.1 * vdd_level
+  let tg_n_hold = tg_n_track - 0.1 * vdd_level
   meas tran reset_p_off when reset_p_gate = 0.7 rise=1 td=$&t_release > /dev/null
   meas tran reset_n_off when reset_n_gate = 0.7 fall=1 td=$&t_release > /dev/null
-  meas tran tg_p_start when tg_p_gate = $&tg_p_hold rise=1 td=$&t_release > /dev/null
+  meas tran tg_p_start when tg_p_gate = $&tg_p_hold fall=1 td=$&t_release > /dev/null
   meas tran tg_n_start when tg_n_gate = $&tg_n_hold fall=1 td=$&t_release > /dev/null
-  meas tran tg_p_off when tg_p_gate = 0.8 rise=1 td=$&t_release > /dev/null
+  meas tran tg_p_off when tg_p_gate = 0.4 fall=1 td=$&t_release > /dev/null
   meas tran tg_n_off when tg_n_gate = 0.4 fall=1 td=$&t_release > /dev/null
   meas tran ref_start when ref_gate = 0.8 fall=1 td=$&t_release > /dev/null
 

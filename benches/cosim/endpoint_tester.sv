@@ -5,8 +5,8 @@ module endpoint_tester #(
     parameter int CONVERSIONS = 4,
     parameter int SETTLE_CLOCKS = 1,
     parameter bit CALIBRATE = 1'b1,
-    parameter logic [7:0] SLOPE_MASK = 8'h80,
-    parameter logic [7:0] OFFSET_MASK = 8'hd0,
+    parameter logic [7:0] SLOPE_MASK = 8'h81,
+    parameter logic [7:0] OFFSET_MASK = 8'hd7,
     parameter CODE_FILE = ""
 ) (
     input  logic       clk,
@@ -35,7 +35,9 @@ module endpoint_tester #(
     int         converted;
 
     // Register writes, {address, data}, ended by all ones. The first two set the slope and offset masks, so a
-    // calibration serves only the segments that the conversions' segment searches pass through.
+    // calibration serves only the segments that the conversions' searches can pass through. The two inputs
+    // within 1.2 LSB of the coarse 5/6 transition may resolve coarse 6 on a comparator offset, and then search
+    // segments 4, 2 and 1 and convert in segment 0, so offsets 0, 1, 2 and slope 0 are calibrated too.
     logic [13:0] writes [32];
     int          written;
     initial begin

@@ -1,4 +1,4 @@
-fine_steps: fine array gain, F0 and the step of every bit, each read at the comparator's decision instant
+fine_steps: fine array gain, F0, the step of every bit and the top plates' common mode, each read at the comparator's decision instant
 
 .param period=31.25n edge=100p
 .param amp_cm={vdd - 0.375} input_step=100m
@@ -18,11 +18,12 @@ rcmt cmt_source vcmt 50
 ccmt vcmt 0 100p
 
 * amplifier outputs
-* A differential step in clock 4 gives alpha, read at the end of clock 5. It returns early in clock 6, because
-* the 3k source must have settled when the top plates are released, and one 48 MHz clock is only 6 tau.
-vinp_source inp_source 0 pwl(0 {amp_cm} {4*period+2n} {amp_cm} {4*period+2n+edge} {amp_cm+input_step/2}
+* A differential step just after the clock-3 decision gives alpha, read at the clock-5 decision. It returns
+* early in clock 6, because the 3k source must have settled when the top plates are released, and one 48 MHz
+* clock is only 6 tau.
+vinp_source inp_source 0 pwl(0 {amp_cm} {3.5*period+2n} {amp_cm} {3.5*period+2n+edge} {amp_cm+input_step/2}
 + {6*period+2n} {amp_cm+input_step/2} {6*period+2n+edge} {amp_cm})
-vinn_source inn_source 0 pwl(0 {amp_cm} {4*period+2n} {amp_cm} {4*period+2n+edge} {amp_cm-input_step/2}
+vinn_source inn_source 0 pwl(0 {amp_cm} {3.5*period+2n} {amp_cm} {3.5*period+2n+edge} {amp_cm-input_step/2}
 + {6*period+2n} {amp_cm-input_step/2} {6*period+2n+edge} {amp_cm})
 rinp inp_source inp 3k
 rinn inn_source inn 3k
@@ -65,7 +66,7 @@ xslope2 slope2 control low=0 high={vdd} start={49*period} width={period-edge}
 xslope1 slope1 control low=0 high={vdd} start={51*period} width={period-edge}
 xslope0 slope0 control low=0 high={vdd} start={53*period} width={period-edge}
 
-* fine array with its wire loads, the comparator inputs (16/0.5 um pair averaged over a clock) as load
+* fine array with its wire loads and the comparator
 xfine inp inn vrefp vrefn vcmt follow reset_top seg2 seg1 seg0 bit3 bit2 bit1 bit0
 + offset8 offset7 offset6 offset5 offset4 offset3 offset2 offset1 offset0
 + slope6 slope5 slope4 slope3 slope2 slope1 slope0 topp topn vdd 0 fine_dac
@@ -73,8 +74,23 @@ xwire_ampp inp 0 cparasitic c=15f
 xwire_ampn inn 0 cparasitic c=15f
 xwire_finep topp 0 cparasitic c=10f
 xwire_finen topn 0 cparasitic c=10f
-ccomparator_p topp 0 75f
-ccomparator_n topn 0 75f
+
+* comparator, with the core's amplifier idle
+* The top plates are released while the comparator still holds the decision of the clock before, and its reset a
+* few hundred ps later empties the input pair's channel onto them, which lifts their common mode by 50 to 90 mV.
+* The comparator therefore decides in clocks 2 and 7, as in the converter, and stays in reset in every other
+* clock, as at the start of every decision. A free-running clock moved the common mode by less than 1.5 mV and
+* the steps by less than 0.1 %, at three times the run time.
+vclk clk_source 0 pwl(0 0 {2.5*period} 0 {2.5*period+edge} {vdd} {3*period} {vdd} {3*period+edge} 0
++ {7.5*period} 0 {7.5*period+edge} {vdd} {8*period} {vdd} {8*period+edge} 0)
+rclk clk_source clk 50
+xwire_clk clk 0 cparasitic c=20f
+vbias_supply bias_supply 0 {vdd}
+ibias bias_supply ibias 25u
+rbias bias_supply ibias 2meg
+vidle idle 0 {0.7 + 0}
+xcore idle idle idle_outp idle_outn ibias topp topn clk decision decision_b vdd 0 core
+xwire_decision decision 0 cparasitic c=20f
 
 .control
 save v(topp) v(topn) v(inp) v(inn)
@@ -84,9 +100,12 @@ let top_difference = v(topp) - v(topn)
 let input_difference = v(inp) - v(inn)
 let top_common = (v(topp) + v(topn))/2
 
-* alpha from the clock 4 step, the amplifier output held by the fine sample
-let t_before = 4*period
-let t_after = 6*period - 1n
+* Every figure is read at a decision instant, the rising clock edge half a period into a clock, where the
+* comparator is still in reset. Its input pair loads the top plates far more once a decision is under way.
+
+* alpha from the step after clock 3, the amplifier output held by the fine sample
+let t_before = 3*period + period/2
+let t_after = 5*period + period/2
 let t_sample = 8*period
 meas tran top_before find top_difference at=$&t_before
 meas tran top_after find top_difference at=$&t_after
@@ -94,17 +113,14 @@ meas tran input_before find input_difference at=$&t_before
 meas tran input_after find input_difference at=$&t_after
 meas tran input_sampled find input_difference at=$&t_sample
 
-* the comparator decides on the rising clock edge, half a period into each clock
+* fine decisions
 foreach clock 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55
   let t_decide = $clock*period + period/2
   meas tran top_$clock find top_difference at=$&t_decide
+  meas tran common_$clock find top_common at=$&t_decide
 end
-* common mode of the coarse decisions, read in clock 3 with the top plates just released
-let t_coarse = 3*period + period/2
-meas tran coarse_common find top_common at=$&t_coarse
-let t_first = 8*period + period/2
-let t_last = 56*period - 0.2n
-meas tran common_min min top_common from=$&t_first to=$&t_last
-meas tran common_max max top_common from=$&t_first to=$&t_last
+
+* first coarse decision, with the top plates just released
+meas tran coarse_common find top_common at=$&t_before
 .endc
 .end

@@ -48,9 +48,9 @@ cloadn outn 0 0.8p
 .control
 save v(topp) v(topn)
 let stop = frames * frame_clocks * period
-* A 2 ns maximum step moves the errors by 0.018 LSB at most against 0.5 ns, mostly as a gain error that the
-* end-point INL leaves out, and saves a quarter of the run.
-tran 0.1n $&stop 0 2n
+* A 1 ns maximum step, the same as the whole converter's, keeps the errors within 0.0065 LSB of a 0.5 ns step,
+* where 2 ns moved them by up to 0.018 LSB.
+tran 0.1n $&stop 0 1n
 rusage all
 
 * top plates 0.2 ns before the falling edge that ends clock 7

@@ -742,8 +742,8 @@ module sequencer_tb;
         for (int s = 0; s < 8; s++)
             conversion(T_SLOPE_MASK, 512.0 + 8.0 * s + 5.5, 1'b1, 1'b0, code_seen);
 
-        // Offset mask: a segment-7 input meets the offsets of segments 4, 6 and 7 alone, so those three frames
-        // and slope 7's serve it. The other offsets keep what was loaded.
+        // Offset mask 8'hd0: only the offsets of segments 4, 6 and 7 are searched, with slope 7's frame after
+        // them. The other offsets keep what was loaded.
         for (int s = 0; s < 8; s++)
             load_register(s, 100 + 37 * s);
         load_register(17, 9'h0d0);

@@ -9,7 +9,7 @@ StrongARM comparator makes every decision, and one SystemVerilog sequencer runs 
 conversion and for both calibration searches.
 
 ```
- vinp,vinn ─►[ sampler: TG bottom-plate switches, 4-bit coarse CDAC ]──coarse top plates──►[ residue_amp ]──┐
+ vinp,vinn ─►[ sampler: bootstrapped NMOS switches, 4-bit coarse CDAC ]─coarse top plates─►[ residue_amp ]──┐
  vrefp,vrefn,vcmt ─┘      ▲ track, hold_top, coarse[3:0], centre                   ibias ─┘  gain ≈ 4    │ A(u)
                           │                                                                             ▼
  clk ──►[ sequencer (SV) ]┼── follow, reset_top, seg[2:0], bit[3:0], offset[8:0], slope[6:0] ──►[ fine_dac: 7 bits, offset and slope trims ]
@@ -74,9 +74,10 @@ corner, so the three corners share their draws.
 | Routing DRC, antenna and unrouted nets | 0 | 0 | | | `flow` |
 
 Every model calibration in CI ended with no trim at a rail, also in the directed cases that force both
-offsets to 3 sigma at ss_cold and ff_hot. Every selfcal run calibrated the offsets of segments 4, 6 and 7 and
-the slope of segment 7, the ones that its segment-7 inputs meet (offset mask 8'hd0, slope mask 8'h80), with no
-trim at a rail. The block runs at the crossings of the ranges, the long sweep on
+offsets to 3 sigma at ss_cold and ff_hot. Every selfcal run calibrated the offsets of segments 0, 1, 2, 4, 6
+and 7 and the slopes of segments 0 and 7 (offset mask 8'hd7, slope mask 8'h81), with no trim at a rail. Those
+are the segments that its inputs can meet: its two top inputs lie within the coarse decision's error budget of
+the coarse 5/6 transition, and as coarse 6 they search segments 4, 2 and 1 and convert in segment 0. The block runs at the crossings of the ranges, the long sweep on
 transistors (full calibration, then every segment of three coarse codes, all 24 inputs at their ideal code)
 and the near-Nyquist comparison of the transistors with the model are in `doc/corners.rst`. The datasheet
 (`doc/datasheet.rst`) has every offset and error before and after calibration, the spectrum, power by source
