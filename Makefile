@@ -44,9 +44,9 @@ $(BUILD)/cosim/selfcal_top.vvp: $(COSIM_SOURCES)
 	@mkdir -p $(BUILD)/cosim
 	iverilog -g2012 -o $@ $(COSIM_SOURCES)
 
-$(BUILD)/cosim/segment7_top.vvp: $(COSIM_SOURCES)
+$(BUILD)/cosim/segment7_top.vvp: $(COSIM_SOURCES) Makefile
 	@mkdir -p $(BUILD)/cosim
-	iverilog -g2012 -Pconverter_top.CALIBRATE=0 -Pconverter_top.CODES='"codes.hex"' -o $@ $(COSIM_SOURCES)
+	iverilog -g2012 -Pconverter_top.CALIBRATE=0 -Pconverter_top.CONVERSIONS=5 -Pconverter_top.CODES='"codes.hex"' -o $@ $(COSIM_SOURCES)
 
 $(BUILD)/cosim/power_top.vvp: $(COSIM_SOURCES)
 	@mkdir -p $(BUILD)/cosim

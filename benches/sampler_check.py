@@ -14,7 +14,7 @@ from hawsegsar.calibration import dac_level  # noqa: E402
 from hawsegsar.measure import LSB_VOLTS, MeasurementError, parse_conversions  # noqa: E402
 from hawsegsar.model import volts_to_level  # noqa: E402
 from hawsegsar.sampler_conversion import SamplerConversion, error_at, sampler_conversion  # noqa: E402
-from segment7 import INPUT_LINE, RESET_RELEASE, converter_body  # noqa: E402
+from segment7 import FIRST_SELECT, INPUT_LINE, RESET_RELEASE, SELECTS, converter_body, input_line  # noqa: E402
 
 # The two end codes, whose trials swing the top plates furthest, and code 8, where the MSB step is taken. Each
 # is converted at the block run's two points, at their midpoint and 15 mV outside each of them, where the model
@@ -22,8 +22,6 @@ from segment7 import INPUT_LINE, RESET_RELEASE, converter_body  # noqa: E402
 # 16 conversions at most.
 CODES = (0, 8, 15)
 OUTSIDE = 0.015
-FIRST_SELECT = 9
-SELECTS = 16
 IMAGE = "sampler_check_top.vvp"
 # The top plates are read 0.2 ns before the clock edge that ends clock 7, as in the block run. follow falls
 # about 0.13 ns after that edge, and by then the edge has kicked the end codes' top plates by about 0.013 LSB
@@ -43,19 +41,6 @@ def checked_inputs(sampler, codes=CODES):
         inputs += [(code, low - OUTSIDE, False), (code, low, True), (code, (low + high) / 2, False),
                    (code, high, True), (code, high + OUTSIDE, False)]
     return inputs
-
-
-def input_line(levels):
-    """The selfcal deck's input source, with these levels (in code units) in conversion order from select 9."""
-    if not 0 < len(levels) <= SELECTS:
-        raise MeasurementError(f"{len(levels)} inputs, but the tester's select holds {SELECTS}")
-    by_select = [512.0] * SELECTS
-    for number, level in enumerate(levels):
-        by_select[(FIRST_SELECT + number) % SELECTS] = level
-    choice = f"{by_select[-1]:.6f}"
-    for select in range(SELECTS - 2, -1, -1):
-        choice = f"v(input_code) < {select + 0.5} ? {by_select[select]:.6f} : {choice}"
-    return f"bdiff input_diff 0 v = {{lsb}}*(({choice}) - 512)"
 
 
 def residue_errors(sampler, conversions, inputs, tops, sampling_error=True):

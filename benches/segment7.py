@@ -25,6 +25,24 @@ TEMPLATE_EDITS = (
 # the template's input source, which other benches replace
 INPUT_LINE = ("bdiff input_diff 0 v = {lsb}*((v(input_code) < 8.5 ? 512 + 8*v(input_code) : v(input_code) < 9.5 ? "
               "376.35 : v(input_code) < 10.5 ? 377.2 : v(input_code) < 11.5 ? 382.8 : 383.65) - 512)")
+# The tester selects its inputs from 9 onwards and wraps past 15
+FIRST_SELECT = 9
+SELECTS = 16
+
+
+def input_line(levels):
+    """The selfcal deck's input source, with these levels (in code units) in conversion order from select 9."""
+    if not 0 < len(levels) <= SELECTS:
+        raise MeasurementError(f"{len(levels)} inputs, but the tester's select holds {SELECTS}")
+    by_select = [512.0] * SELECTS
+    for number, level in enumerate(levels):
+        by_select[(FIRST_SELECT + number) % SELECTS] = level
+    choice = f"{by_select[-1]:.6f}"
+    for select in range(SELECTS - 2, -1, -1):
+        choice = f"v(input_code) < {select + 0.5} ? {by_select[select]:.6f} : {choice}"
+    return f"bdiff input_diff 0 v = {{lsb}}*(({choice}) - 512)"
+
+
 ENDING = """.save v(a_done){saves}
 .tran 1n {stop:.6g}
 .control
@@ -70,20 +88,29 @@ def main():
     link.symlink_to(ROOT / "build/cosim/segment7_top.vvp")
     if not link.resolve().is_file():
         raise BlockRunError("build/cosim/segment7_top.vvp is missing: run make rtl")
+    # The first conversion after reset samples through gates whose bootstraps charge only in the first hold,
+    # so a lead-in conversion of the first input goes ahead and is not judged.
+    converted = levels[:1] + levels
+    inputs = {FIRST_SELECT + 1 + number: level for number, level in enumerate(levels)}
     writes = len(hex_text.split())
-    stop = RESET_RELEASE + (writes + 8 + 16 * len(SEGMENT7_INPUTS) + 4) * PERIOD
-    text = run_deck(setting, "segment7_converter", converter_body(stop))
+    stop = RESET_RELEASE + (writes + 8 + 16 * len(converted) + 4) * PERIOD
+    text = run_deck(setting, "segment7_converter", converter_body(stop, edits=((INPUT_LINE, input_line(converted)),)))
     if read_figures(text, ["done_level"])["done_level"] < setting.vdd / 2:
         raise BlockRunError("the tester did not finish its conversions within the run")
     conversions = parse_conversions(text)
-    errors = code_errors(conversions, SEGMENT7_INPUTS)
+    if len(conversions) != len(converted):
+        raise MeasurementError(f"{len(conversions)} conversions for {len(converted)} inputs")
+    lead_in, conversions = conversions[0], conversions[1:]
+    errors = code_errors(conversions, inputs)
     measured = {one["select"]: one for one in conversions}
 
     # results
     print(f"max_error_lsb = {abs(max_abs_error(errors))}")
-    for select, level in SEGMENT7_INPUTS.items():
+    print(f"lead-in conversion of {levels[0]}: coarse {lead_in['coarse']} segment {lead_in['segment']} "
+          f"fine {lead_in['fine']} code {lead_in['code']}, not judged")
+    for (select, level), model_select in zip(inputs.items(), SEGMENT7_INPUTS):
         found = measured[select]
-        print(f"input {level}: model code {predicted[select]}, "
+        print(f"input {level}: model code {predicted[model_select]}, "
               f"transistors coarse {found['coarse']} segment {found['segment']} fine {found['fine']} code {found['code']}")
     curve, clock = figures.curve, figures.first
     slope_index = len(curve.u) // 2

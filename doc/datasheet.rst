@@ -9,8 +9,9 @@ offset code and a slope code, found by the sequencer's own binary search against
 
 A conversion takes 16 clocks. The input is tracked for three clocks through NMOS switches onto the coarse
 array's bottom plates. Each side's switches share one bootstrapped gate that rides about 0.9 vdd above the
-input, so their on-resistance stays between 15 and 25 Ω over the input range at every corner. Then the four
-coarse decisions are made through the amplifier, with the fine array holding the amplifier's zero-input output so that the
+input, so their on-resistance stays between 15 and 25 Ω over the input range at every corner. The bootstrap
+capacitors charge in hold, so the first conversion after reset is not valid and must be discarded. Then the
+four coarse decisions are made through the amplifier, with the fine array holding the amplifier's zero-input output so that the
 amplifier's own offset cancels. In the transfer clock the centre half-unit switches in, the amplifier
 settles, and the fine array samples its output (the fine sample). The first three fine decisions choose a
 segment at each segment's calibrated start level, and the last four resolve the code within it with that
@@ -471,8 +472,8 @@ Area
 
 The drawn core is 5299 µm². The sampler and the fine array are not drawn yet. Their MIM capacitors alone,
 summed from the schematics' cap_cmim sizes, take 2047 µm² in the sampler's arrays (two sides of 16 units of
-64 µm²), 128 µm² in its two top-plate capacitors, 335 µm² in its bootstrap capacitor and 830 µm² in the fine
-array, 3340 µm² in all. That is an estimate from device areas, not a layout, and leaves out the switches,
+64 µm²), 128 µm² in its two top-plate capacitors, 335 µm² in the top-plate short's bootstrap capacitor,
+1800 µm² in the two sampling-gate bootstraps and 830 µm² in the fine array, 5141 µm² in all. That is an estimate from device areas, not a layout, and leaves out the switches,
 their drivers and the wiring. The sequencer, placed and routed by the stock OpenROAD flow (bench ``flow``),
 has 29070 µm² of standard cells at 39 % utilisation (with the offset mask), so it is the largest block of the
 converter.

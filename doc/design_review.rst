@@ -257,8 +257,13 @@ that is not built yet (the drawing of the sampler and the fine array) and is lis
        bootstrap devices at ff_hot; the bootstrap's floating nodes stopped ngspice's operating point on some
        decks; the reshuffled mismatch draws move every mismatch figure of the sampler.
      - minor
-     - Every bench converts or holds a lead-in frame before its measured ones, except ``coarse_levels``, whose
-       first frame at code 0 reads in line with the other levels. The edge stress joins the pending
+     - The first conversion after reset is not valid, and the datasheet says so. CI's first run of the change
+       found it: ``segment7`` at ss_cold converted its first input, 376.35 LSB, as coarse 7, code 497, because
+       an unboosted gate at vdd - Vt hardly conducts there. ``segment7`` and ``sampler_check`` now convert a
+       lead-in first and do not judge it, and every other bench calibrates or holds before its measured
+       frames, except ``coarse_levels``, whose first frame at code 0 reads in line with the other levels. A
+       converter left tracking for long keeps its boosted gates floating, and their leakage is listed as not
+       yet simulated. The edge stress joins the pending
        ``sampler_bootstrap_stress``. The operating point goes straight to gmin stepping (``noopiter``) with a
        ``.nodeset`` in the sampler, and all 24 operating points of the sampler's benches were checked. The
        MSB step's sigma over the 30 draws, 0.224 LSB against 0.22, is listed in ``signoff/pending``.

@@ -79,16 +79,26 @@ def run_deck(setting, name, body, block=None):
     """Write name.sp beside the others, run it there and return its log. Any ngspice trouble raises. block names
     the cell whose mismatch the run characterises, and so its seed; a whole-converter run keeps the sample's.
 
-    A transient that stops with 'Timestep too small' runs once more with half its maximum step. The kit's
-    models meet this now and then on one step size at one corner and pass on either side of it."""
+    A transient that stops with 'Timestep too small' runs again with half its maximum step, and then with a
+    quarter. The kit's models meet this now and then on one step size at one corner and pass on either side of
+    it: a comparator staircase at ff_hot with mismatch stopped at 1 ns, 0.7 ns and 0.5 ns and passed at 0.25 ns."""
     try:
         return _run_once(setting, name, body, block)
     except BlockRunError as error:
         match = _MAX_STEP.search(body)
         if "Timestep too small" not in str(error) or not match:
             raise
-        halved = f"{float(match[2].rstrip('np')) / 2:g}{match[2][-1]}"
-        return _run_once(setting, f"{name}_finer", _MAX_STEP.sub(lambda found: found[1] + halved, body, count=1), block)
+        last = error
+    for suffix, divisor in (("finer", 2), ("finest", 4)):
+        step = f"{float(match[2].rstrip('np')) / divisor:g}{match[2][-1]}"
+        try:
+            return _run_once(setting, f"{name}_{suffix}", _MAX_STEP.sub(lambda found: found[1] + step, body, count=1),
+                             block)
+        except BlockRunError as error:
+            if "Timestep too small" not in str(error):
+                raise
+            last = error
+    raise last
 
 
 def _run_once(setting, name, body, block):

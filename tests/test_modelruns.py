@@ -127,3 +127,41 @@ def test_block_seed_comes_before_the_header(tmp_path):
     with pytest.raises(BlockRunError):
         run_deck(setting, "whole", "* nothing to run")
     assert ".option seed" not in (tmp_path / "whole.sp").read_text()
+
+
+# retries of a transient that stops with 'Timestep too small'
+
+def fake_runs(monkeypatch, passing_step):
+    tried = []
+
+    def once(setting, name, body, block):
+        step = blockruns._MAX_STEP.search(body)[2]
+        tried.append((name, step))
+        if step != passing_step:
+            raise BlockRunError(f"{name}: ngspice reported 'Timestep too small'")
+        return "done"
+
+    monkeypatch.setattr(blockruns, "_run_once", once)
+    return tried
+
+
+def test_timestep_retries_halve_then_quarter(monkeypatch):
+    tried = fake_runs(monkeypatch, "0.25n")
+    assert run_deck(None, "deck", "tran 50p 1u 0 1n\n") == "done"
+    assert tried == [("deck", "1n"), ("deck_finer", "0.5n"), ("deck_finest", "0.25n")]
+
+
+def test_timestep_failing_at_every_step_fails(monkeypatch):
+    tried = fake_runs(monkeypatch, "none")
+    with pytest.raises(BlockRunError, match="deck_finest"):
+        run_deck(None, "deck", "tran 50p 1u 0 1n\n")
+    assert len(tried) == 3
+
+
+def test_other_trouble_is_not_retried(monkeypatch):
+    def once(setting, name, body, block):
+        raise BlockRunError(f"{name}: ngspice exited with 1")
+
+    monkeypatch.setattr(blockruns, "_run_once", once)
+    with pytest.raises(BlockRunError, match="exited"):
+        run_deck(None, "deck", "tran 50p 1u 0 1n\n")
