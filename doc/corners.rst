@@ -576,14 +576,14 @@ the model's SFDR there follows it (70.5 dB against the stretch row's 66 dB).
 CI cost
 -------
 
-``.ci/run`` on a clean clone of revision 8e3c758 with ``shared/`` beside it, CI=true and HOME empty, on the
-8-core machine (2026-12-21): exit 0, 2472 s of wall time and 15904 s of CPU (265 minutes) by
-``/usr/bin/time``. Both configurations run at once, so the core's (``SIGNOFF PASS``, about 3.5 minutes) hides
-inside the converter's spec stage (1898 s), which the planted faults follow (562 s). An earlier run of revision
-6d221c7, whose circuits, benches and figures are the same, took 3192 s and 326 minutes while other runs shared
-the machine for its first minutes, and a later one of 3743f5d (documents changed only) 2668 s and 293 minutes. The minutes below are the spans of each run folder's file times in the
-8e3c758 run (``scripts/ci_cost.py``), summed over a bench's corners and samples. Each run is one
-single-threaded process and eight ran at a time, so a span is close to that run's CPU time on the loaded
+``.ci/run`` on a clean clone of revision 475f974 with ``shared/`` beside it, CI=true and HOME empty, on the
+8-core machine (2026-12-21): exit 0, 2603 s of wall time and 16649 s of CPU (277 minutes) by
+``/usr/bin/time``. Both configurations run at once, so the core's (``SIGNOFF PASS``) hides inside the
+converter's spec stage (2040 s), which the planted faults follow (553 s). A run of the revision before it,
+776b7b2, took 2636 s and 285 minutes and failed ``segment7`` and one ``model_linearity`` sample (see the design
+notes); every other figure of the two runs is the same. The minutes below are the spans of each run folder's
+file times in the 475f974 run (``scripts/ci_cost.py``), summed over a bench's corners and samples. Each run is
+one single-threaded process and eight ran at a time, so a span is close to that run's CPU time on the loaded
 machine; the flow uses two threads, so its span is less than its CPU time.
 
 .. list-table::
@@ -594,65 +594,58 @@ machine; the flow uses two threads, so its span is less than its CPU time.
      - Minutes
    * - ``model_linearity``
      - 30
-     - 94.5
+     - 83.0
    * - ``selfcal``
      - 6
-     - 45.0
+     - 58.6
    * - ``sampler_check``
      - 3
-     - 20.1
-   * - ``model_tone``
-     - 3
-     - 19.3
+     - 37.1
    * - ``segment7``
      - 3
-     - 17.9
-   * - ``core_offsets``
-     - 90
-     - 15.4
-   * - ``model_tone`` again, for the planted fault ``fine_bit3_undersized``
+     - 23.0
+   * - ``model_tone``
      - 3
-     - 15.0
+     - 14.7
    * - ``coarse_levels``
      - 30
-     - 11.7
+     - 14.2
+   * - ``core_offsets``
+     - 90
+     - 10.2
    * - ``sampler_track``
      - 4
-     - 11.0
-   * - ``power``
-     - 1
-     - 5.3
-   * - ``flow``
-     - 1
-     - 4.8
+     - 8.5
    * - ``amp_agreement`` (core)
      - 3
-     - 3.9
+     - 5.9
+   * - ``power``
+     - 1
+     - 3.0
+   * - ``flow``
+     - 1
+     - 2.9
    * - ``fine_dac_order``, ``fine_dac_steps``, ``fine_steps``, ``comparator_decide``, ``sampler_ron``,
-       ``amp_curve``, ``amp_step``, ``sequencer`` and the other two faults
-     - 30
-     - 7.1
-   * - Every bench
-     - 207
-     - 271.0
+       ``amp_curve``, ``amp_step`` and ``sequencer``
+     - 29
+     - 7.5
+   * - Every bench of the spec stage
+     -
+     - 268.6
 
-The whole converter (``selfcal``, the transistor part of ``segment7`` and ``sampler_check``, ``power``) takes
-about 75 minutes, and the model's benches with their block runs about 145. A ``model_linearity`` sample took
-3.2 minutes on average: 1.7 in the sampler's conversion-time run, 0.4 in the fine-array and settling runs,
-0.45 in the comparator runs and 0.55 in the model itself. The previous revision's CI took 3904 and 4503 s and
-about 400 minutes. The cuts here are the partial calibration of ``selfcal`` (9 µs to 5.1 µs), the
-comparator's second offset found near its first, a 2 ns step in the sampler's conversion-time run, a 500 ps
-step in ``fine_steps`` and the two configurations at once. The new benches of this revision (the
-conversion-time sampler in every model run, ``sampler_check``, the track-and-hold run and the 48 MHz runs)
-cost about 90 minutes. What is left over 30 minutes and 200 minutes is listed in ``signoff/pending``.
+Against the previous revision's run (8e3c758, 2472 s and 265 minutes) the selfcal runs grew from 45 to 59
+minutes, because selfcal now calibrates eight segments' trims where it calibrated four, and ``sampler_check``
+from 20 to 37 minutes, because it converts sixteen inputs where it converted six. ``model_linearity`` fell from
+95 to 83 minutes although its sampler run now steps 1 ns, where it stepped 2 ns, and its worst figures take
+dense scans. The planted faults take 553 s after the spec stage, most of it ``model_tone`` at three corners
+for ``fine_bit3_undersized``. What is left over 30 minutes and 200 minutes is listed in ``signoff/pending``.
 
 Figures that moved in this revision
 -----------------------------------
 
-The model's block runs changed (the sampler at the fine sample and its track delay, the 48 MHz runs, the
-settling after saturation, the comparator's offset in each phase, a seed for each block of a sample), and so
-did the SNDR rows' comparator noise and the offset row's definition. Before is the previous revision's CI run,
-after is this one's (revision 8e3c758), each at tt / ss_cold / ff_hot.
+The sampling switches are bootstrapped NMOS, the fine array's block run clocks the comparator, selfcal
+calibrates eight segments' trims, the sampler run steps 1 ns and the worst INL and DNL are resolved to 1/32 LSB.
+Before is the CI run of revision 8e3c758, after is that of 475f974, each at tt / ss_cold / ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -662,34 +655,50 @@ after is this one's (revision 8e3c758), each at tt / ss_cold / ff_hot.
      - After
      - Why it moved
    * - INL, worst of 10 samples (LSB)
-     - 0.80 / 0.62 / 0.82
      - 0.71 / 0.61 / 0.75
-     - new capacitor draws (a seed for each block), the sampler at the fine sample
+     - 0.73 / 0.66 / 0.69
+     - new sampler draws (the sampler's netlist changed), alpha and the fine-phase offset from the clocked block run, 1/32 LSB resolution
    * - DNL, most negative of 10 samples (LSB)
-     - -0.72 / -0.78 / -0.84
      - -0.50 / -0.38 / -0.69
+     - -0.50 / -0.38 / -0.47
      - the same
    * - Offset, worst of 10 samples (LSB)
-     - -0.55 / -0.55 / -0.55
      - -0.31 / -0.25 / -0.31
-     - the best-fit line at mid-scale in place of T[512], which reads -0.42 / -0.64 / -0.45
+     - -0.25 / -0.21 / -0.23
+     - the same
    * - SNDR at 2 MS/s (dB)
-     - 60.22 / 60.35 / 60.06
      - 59.04 / 59.32 / 58.74
-     - comparator noise 0.6 mV in place of its estimate (which alone gives 60.39 / 59.91 / 60.14)
+     - 59.16 / 59.66 / 58.79
+     - the sampler's distortion is gone
    * - SFDR at 2 MS/s (dB)
-     - 83.6 / 83.5 / 81.8
      - 81.5 / 70.5 / 77.1
-     - the sampler's track delay, whose HD3 at ss_cold is -70.2 dBc
-   * - SNDR at 3 MS/s (dB)
-     - 60.1 / 60.0 / 60.0
-     - 59.00 / 57.27 / 58.77
-     - 48 MHz block runs (settling after saturation, fine steps read at the 10.4 ns decision) and 0.6 mV
-   * - Model against the extracted core, amplifier output at the fine sample (mV)
-     - 0.062 / 0.352 / 0.035
-     - 0.067 / 0.274 / 0.025
-     - the model settles the fine sample with its own time constant from the transfer clock's load
-   * - Flow setup slack (ns)
-     - 2.63
-     - 2.41
-     - the offset mask's logic in the sequencer
+     - 82.4 / 79.5 / 78.2
+     - the same
+   * - Sampler HD3 (dBc)
+     - -82.9 / -70.2 / -86.9
+     - -107.7 / -102.2 / -109.5
+     - bootstrapped sampling switches
+   * - Sampling switch R_on, worst (Ω)
+     - 36 / 105 / 23
+     - 17 / 25 / 15
+     - the same
+   * - Sampling error in ``sampler_track`` (LSB)
+     - 0.075 / 0.114 / 0.063
+     - 0.095 / 0.147 / 0.062
+     - the same; the cause is not known yet
+   * - ``sampler_check`` (LSB)
+     - 0.029 / 0.022 / 0.021 (limit 0.1)
+     - 0.013 / 0.022 / 0.018 (limit 0.03)
+     - more inputs, read 0.2 ns before the fine sample, 1 ns sampler run, new sampler
+   * - Fine-phase common mode of the fine array's block run (V)
+     - 0.72-0.74 / 0.80-0.82 / 0.65-0.67
+     - 0.790-0.791 / 0.838-0.839 / 0.736-0.737
+     - the block run clocks the comparator; the converter gives 0.789 / 0.837 / 0.735
+   * - Coarse MSB step, sigma of 30 samples (LSB)
+     - 0.208
+     - 0.224
+     - the sampler's netlist changed, so its capacitors draw other numbers
+   * - Analog power (mW)
+     - 0.361
+     - 0.357
+     - smaller sampling-switch drivers

@@ -22,7 +22,7 @@ kit's models, with the sampler and the fine array from their schematics and the 
 comparator) from its extracted layout. Model figures come from the real-number SystemVerilog model
 (``model/analog_model.sv``) driven by the unchanged sequencer, whose every parameter is taken from block runs
 of the same cells at the same corner and mismatch sample. Layout figures come from the drawn core. Every
-figure is from the CI run of ``signoff run`` on a clean clone of revision 8e3c758 (``.ci/run``, 2026-12-21),
+figure is from the CI run of ``signoff run`` on a clean clone of revision 475f974 (``.ci/run``, 2026-12-21),
 unless a table says otherwise; the plots are from ``make model-plots`` runs at tt with no mismatch.
 
 Pins
@@ -118,38 +118,38 @@ typical figure is at tt. A figure with mismatch is a sigma or a worst case over 
      - MS/s
      - 32 MHz clock, 16 clocks a conversion; 48 MHz for 3 MS/s
    * - INL after calibration, largest magnitude
-     - 0.61
-     - 0.71
-     - 0.75
+     - 0.66
+     - 0.73
+     - 0.73
      - LSB
      - ``model_linearity``, model, worst of 10 samples a corner
    * - DNL after calibration, most negative
-     - -0.69
+     - -0.50
      - -0.50
      - -0.38
      - LSB
      - ``model_linearity``, model, worst of 10 samples a corner
    * - Offset after calibration, best-fit line at mid-scale
-     - -0.31
-     - -0.31
      - -0.25
+     - -0.25
+     - -0.21
      - LSB
      - ``model_linearity``, model, worst of 10 samples a corner
    * - SNDR, -1 dBFS tone near Nyquist, 2 MS/s
-     - 58.74
-     - 59.04
-     - 59.32
+     - 58.79
+     - 59.16
+     - 59.66
      - dB
      - ``model_tone``, model, comparator noise 0.6 mV
    * - SFDR, same tone
-     - 70.5
-     - 81.5
-     - 81.5
+     - 78.2
+     - 82.4
+     - 82.4
      - dB
      - ``model_tone``, model
    * - Analog power at 2 MS/s
      -
-     - 0.361
+     - 0.357
      -
      - mW
      - ``power``, transistors with the extracted core
@@ -158,13 +158,13 @@ typical figure is at tt. A figure with mismatch is a sigma or a worst case over 
      - 0
      - 0
      - LSB
-     - ``selfcal``, transistors; 1 LSB at ff, 1.08 V, 85 °C and with mismatch
+     - ``selfcal``, transistors; 1 LSB at ff, 1.08 V, 85 °C and in one of the two mismatch samples
    * - Segment-7 conversion error with the model's calibration codes
      -
      - 1
      -
      - LSB
-     - ``segment7``, transistors with the model's codes loaded
+     - ``segment7``, transistors with the model's codes loaded, after a lead-in conversion
    * - Residue amplifier gain at zero input
      - 3.48
      - 4.11
@@ -204,37 +204,37 @@ typical figure is at tt. A figure with mismatch is a sigma or a worst case over 
    * - Sampler k (top-plate swing over input), core as load
      - 0.827
      - 0.832
-     - 0.833
+     - 0.834
      -
      - the model's block run ``sampler_conversion.sp``, schematic
    * - Sampling error at the fine sample, largest of 32 points
-     - 0.037
-     - 0.040
-     - 0.047
+     - 0.032
+     - 0.045
+     - 0.065
      - LSB
      - the model's block run ``sampler_conversion.sp``, schematic, no mismatch
    * - Sampler track delay at zero input (t0)
-     - 66
-     - 99
-     - 124
+     - 166
+     - 209
+     - 310
      - ps
      - the model's block run ``sampler_tone.sp``, schematic
    * - Sampler HD3, -1 dBFS at 952 kHz
-     - -86.9
-     - -82.9
-     - -70.2
+     - -109.5
+     - -107.7
+     - -102.2
      - dBc
      - ``model_tone`` (``sampler_tone.sp``), schematic
    * - Sampling error, largest
-     - 0.063
-     - 0.075
-     - 0.114
+     - 0.062
+     - 0.095
+     - 0.147
      - LSB
      - ``sampler_track``, schematic
-   * - Sampling gate R_on, worst over 0.2 to 1.0 V
-     - 23
-     - 36
-     - 105
+   * - Sampling switch R_on, worst over 0.2 to 1.0 V
+     - 15
+     - 17
+     - 25
      - Ω
      - ``sampler_ron``, schematic
    * - Fine LSB at the amplifier output
@@ -245,10 +245,10 @@ typical figure is at tt. A figure with mismatch is a sigma or a worst case over 
      - ``fine_dac_steps``, schematic
    * - Coarse MSB step error with MIM mismatch, sigma
      -
-     - 0.208
+     - 0.224
      -
      - LSB
-     - ``coarse_levels``, 30 samples at tt
+     - ``coarse_levels``, 30 samples at tt; the limit is 0.22, listed in ``signoff/pending``
    * - Core area (residue amplifier and comparator)
      -
      - 5299
@@ -265,10 +265,12 @@ come from the model's code-density scans (``model_linearity``): INL against the 
 the same line's step, and the offset of the least-squares line through every transition, read at mid-scale.
 The MSB transition error T[512] - 512 is given beside the offset, because the segment-0 search pins that one
 transition to its endpoint input. The scan with the trims at zero steps 1/4 LSB, the calibrated one 1/32 LSB
-within 1 LSB of every segment boundary and 1/8 LSB elsewhere.
+within 1 LSB of every segment boundary and 1/8 LSB elsewhere. Dense scans at the calibration's own trims then
+sample every other transition that could set a worst INL or DNL every 1/32 LSB, and so do the forced cases,
+whose own scans step 1/4 LSB, so every calibrated figure below is resolved to 1/32 LSB.
 
 Each figure is the worst of the ten fixed-seed mismatch samples that CI runs at each corner (revision
-8e3c758). Every block of a sample draws its own mismatch, and a sample number gives the same capacitor draws
+475f974). Every block of a sample draws its own mismatch, and a sample number gives the same capacitor draws
 at the three corners, so the corners share their draws.
 
 .. list-table::
@@ -283,64 +285,65 @@ at the three corners, so the corners share their draws.
      - ff_hot before
      - ff_hot after
    * - Segment start error, largest (LSB): the offset trim found, then the INL left at a segment start
-     - 6.5
-     - 0.69
-     - 3.8
-     - 0.54
-     - 9.8
-     - 0.58
+     - 6.3
+     - 0.61
+     - 3.6
+     - 0.56
+     - 9.6
+     - 0.65
    * - Segment gain error at the segment end, largest (LSB): the slope trim found, then the INL change across a segment
      - 1.5
-     - 0.57
+     - 0.56
      - 0.6
-     - 0.69
+     - 0.53
      - 2.6
      - 0.53
    * - INL, largest magnitude (LSB)
      - 10.2
-     - 0.71
-     - 2.67
-     - 0.61
-     - 21.1
-     - 0.75
+     - 0.73
+     - 2.68
+     - 0.66
+     - 20.4
+     - 0.69
    * - DNL, most negative (LSB)
      - -1 (missing codes)
      - -0.50
      - -0.50
      - -0.38
      - -1 (missing codes)
-     - -0.69
+     - -0.47
    * - Offset, best-fit line at mid-scale (LSB)
-     - 2.97
-     - -0.31
-     - 3.31
+     - 2.84
      - -0.25
-     - 2.68
-     - -0.31
+     - 3.20
+     - -0.21
+     - 2.57
+     - -0.23
    * - MSB transition error T[512] - 512 (LSB)
-     - -0.88
-     - -0.42
-     - 3.88
-     - -0.64
      - -1.13
-     - -0.45
+     - -0.30
+     - 3.63
+     - -0.30
+     - -1.13
+     - -0.36
    * - INL with both offsets forced to 3 sigma, either sign (LSB)
      -
      -
      -
-     - 0.75
+     - 0.62
      -
-     - 0.93
+     - 0.69
    * - DNL with both offsets forced to 3 sigma, most negative (LSB)
      -
      -
      -
-     - -0.75
+     - -0.44
      -
-     - -0.75
+     - -0.63
 
-No calibration ended at a rail, and the forced cases left no missing code next to a multiple of 64. The
-worst DNL falls at the MSB transition, code 511, where the uncalibrated coarse levels meet.
+No calibration ended at a rail, and the forced cases left no missing code next to a multiple of 64. In each
+corner's worst sample the worst INL falls within 8 codes of the coarse 5/6 transition at 384, where the
+uncalibrated coarse levels meet, and the worst DNL at codes 255, 423 and 883 (tt, ss_cold, ff_hot).
 
 The amplifier's input offset (sigma 1.61, 1.64 and 1.59 mV at tt, ss_cold and ff_hot) and the comparator's
 (sigma 2.55, 2.55 and 2.52 mV at 0.8 V of common mode) are per-device figures from ``core_offsets``, 30
@@ -348,18 +351,19 @@ samples on the extracted core. Before calibration the amplifier's offset is alre
 decisions by the first release of the fine array, and both offsets shift the segment starts. After calibration
 they are not measured on their own, because the offset trims take them out together with the segment starts.
 The worst trim they need, with the segment-0 start, is 11.6 of the 32 LSB range at ss_cold
-(``offset_trim_need``). The model takes the comparator's offset at the common mode of each phase: the coarse
-decisions' (0.70 V, the fine top plates just released) and the fine phase's, both from the fine array's block
-run. The block run's fine-phase common mode sits 50 to 70 mV below the whole converter's, which is listed as
-open.
+(``offset_trim_need``). The model takes the comparator's offset at the common mode of each phase, the first
+coarse decision's (0.77, 0.75 and 0.79 V at tt, ss_cold and ff_hot) and the fine phase's, both from the fine
+array's block run. That run clocks the comparator as the converter does, and its common modes lie within
+2.1 mV of the whole converter's in both phases.
 
 The segment errors before calibration are smallest at ss_cold because its gain times k, 4.94 times 0.833, is
 closest to the fine array's nominal gain of 4.
 
 The model's sampler is read at the fine sample after each code's own trial path (``doc/corners.rst``). Its
-largest sampling error is 0.037 to 0.047 LSB at the three corners with no mismatch, and 0.22 LSB with the
-coarse capacitors' mismatch. The whole converter on transistors puts its coarse top plates within 0.03 LSB of
-the model's at the fine sample (``sampler_check``).
+largest sampling error is 0.032 to 0.065 LSB at the three corners with no mismatch (``segment7``'s block runs).
+The whole converter on transistors puts its coarse top plates within 0.022 LSB of the model's 0.2 ns before the
+fine sample, at and between the block run's points (``sampler_check``, limit 0.03 LSB). A model without the
+sampling error reads 0.035 to 0.060 LSB there and fails the row at every corner.
 
 Dynamic performance
 -------------------
@@ -384,30 +388,30 @@ plan's 0.6 mV, which is the 0.6 mV at every corner; the SNDR with the estimate a
      - ss_cold, 3 MS/s
      - ff_hot, 3 MS/s
    * - SNDR, comparator noise 0.6 mV (dB)
-     - 59.04
-     - 59.32
-     - 58.74
-     - 59.00
-     - 57.27
-     - 58.77
+     - 59.16
+     - 59.66
+     - 58.79
+     - 59.16
+     - 58.07
+     - 58.78
    * - SFDR (dB)
-     - 81.5
-     - 70.5
-     - 77.1
-     - 77.6
-     - 66.2
-     - 81.4
+     - 82.4
+     - 79.5
+     - 78.2
+     - 79.8
+     - 70.4
+     - 79.7
    * - ENOB (bits)
-     - 9.52
-     - 9.56
+     - 9.54
+     - 9.62
      - 9.47
-     - 9.51
-     - 9.22
+     - 9.54
+     - 9.35
      - 9.47
    * - SNDR with the comparator's .noise estimate (dB)
+     - 60.41
      - 60.39
-     - 59.91
-     - 60.14
+     - 60.11
      -
      -
      -
@@ -423,25 +427,25 @@ the same CI run):
      - ss_cold
      - ff_hot
    * - HD2 (dBc)
-     - -126.1
-     - -114.6
-     - -125.7
+     - -128.2
+     - -113.8
+     - -129.9
    * - HD3 (dBc)
-     - -82.9
-     - -70.2
-     - -86.9
+     - -107.7
+     - -102.2
+     - -109.5
    * - SFDR (dBc)
-     - 82.9
-     - 70.2
-     - 86.9
+     - 101.4
+     - 97.9
+     - 103.8
 
 The bootstrapped sampling switches keep the track delay nearly independent of the input, so the held samples'
 harmonics lie 25 dB or more below the plan's -72 dBc at every corner.
 
-The Walden figure of merit, P / (2^ENOB · fs), is 247 fJ per conversion step at 2 MS/s with the 0.361 mW of
+The Walden figure of merit, P / (2^ENOB · fs), is 240 fJ per conversion step at 2 MS/s with the 0.357 mW of
 the ``power`` run at tt and the ENOB of the 0.6 mV comparator noise. Power at 3 MS/s was not simulated. About
-0.33 mW of the 0.361 mW is the amplifier's 250 µA tail and its 25 µA bias, which do not depend on the clock, so
-165 fJ per step at 3 MS/s is an estimate made with the 2 MS/s power.
+0.33 mW of the 0.357 mW is the amplifier's 250 µA tail and its 25 µA bias, which do not depend on the clock, so
+160 fJ per step at 3 MS/s is an estimate made with the 2 MS/s power.
 
 Power by source
 ---------------
@@ -455,17 +459,17 @@ From the ``power`` run at tt: the whole converter on transistors converting a -1
    * - Source
      - Power (mW)
    * - vdd (amplifier, comparator, switch drivers)
-     - 0.325
+     - 0.321
    * - ibias (tail bias input)
      - 0.031
    * - vrefp
-     - 0.005
+     - 0.004
    * - vrefn (it takes in 0.001 mW, counted as drawn)
      - 0.001
    * - vcmt
      - 0.0001
    * - Total
-     - 0.361
+     - 0.357
 
 Area
 ----
@@ -501,9 +505,9 @@ Every figure above that depends on noise rests on these estimates, which are fro
      - 0.376
      - ``.noise`` of the core's amplifier with the fine array as load, integrated from 1 kHz to 10 GHz
    * - Comparator, at its input (mV rms)
-     - 0.081
-     - 0.058
-     - 0.101
+     - 0.079
+     - 0.057
+     - 0.100
      - ``.noise`` of the comparator's front end (tail and input pair), integrated from 1 kHz to 1/(2 t) with t its 1 mV decision time
    * - Coarse sampling kT/C, differential (mV rms)
      - 0.072

@@ -333,3 +333,23 @@ converter agrees with the model within 0.013, 0.022 and 0.018 LSB, and a model w
 0.060 and 0.035 LSB. The limit is now 0.03 LSB, below the added error at every corner, so that model fails the
 row everywhere. The figures are from ``signoff sim`` runs of ``sampler_check`` at each corner (schematic sampler
 and fine array, extracted core), recorded in ``tests/cases/sampler_check.json``, which the row's test reads.
+
+The first conversion after reset
+--------------------------------
+
+The first CI run with the bootstrapped sampling switches failed ``segment7`` at ss_cold by 121 LSB. That bench
+loads the model's trims and converts straight after reset, with no calibration frame before its first input.
+The converter idles in track, and the sampling switches' bootstraps charge only in hold, so in the first track
+the gates sit at vdd - Vt, about 0.5 V at ss_cold, and hardly conduct for an input near 0.6 V. The first
+input, 376.35 LSB, came out as coarse 7, code 497. The first conversion after reset is therefore not valid,
+as the datasheet says, and ``segment7`` converts its first input once as a lead-in before the four that it
+judges, as ``sampler_check`` does. At tt and ff_hot the same conversion came out right, because vdd - Vt is
+higher there.
+
+A comparator staircase that stalled at three steps
+--------------------------------------------------
+
+The same CI run lost ``model_linearity`` at ff_hot, mismatch sample 3. The comparator's fine-phase offset
+staircase stopped with "Timestep too small" at a 1 ns maximum step and again at 0.5 ns. The deck also stopped
+at 0.7 ns, without ``noopiter`` too, and passed at 2 ns and 0.25 ns. A block run that stalls now runs at half
+its step and then at a quarter before it fails.

@@ -88,10 +88,11 @@ that is not built yet (the drawing of the sampler and the fine array) and is lis
      - A minimum-length transmission gate at ss_cold is open around 0.6 V, and its track distortion misses
        the SFDR stretch row.
      - minor
-     - Sampling gates at L = 0.3 µm with R_on at most 120 Ω over 0.2 to 1.0 V at ss_cold.
-     - Row ``sampling_gate_ohm`` (``sampler_ron``), 104.9 Ω at ss_cold on the schematic. The track-and-hold
-       run of DR14 gives HD3 at every corner (row ``sampler_hd3``): it meets -72 dBc at tt and ff_hot and
-       misses it at ss_cold, where it is listed in ``signoff/pending``.
+     - Sampling gates at L = 0.3 µm with R_on at most 120 Ω over 0.2 to 1.0 V at ss_cold, then (C1) NMOS
+       switches on bootstrapped gates.
+     - Row ``sampling_gate_ohm`` (``sampler_ron``): 104.9 Ω at ss_cold with the gates, 25 Ω with the
+       bootstrapped switches, on the schematic. The track-and-hold run of DR14 gives HD3 at every corner (row
+       ``sampler_hd3``): -70.2 dBc at ss_cold with the gates, -102.2 dBc with the bootstrapped switches.
    * - DR8
      - An input within 1/8 LSB above the start of segment 7 can resolve in segment 6, whose slope
        ``selfcal`` does not calibrate.
@@ -177,7 +178,7 @@ that is not built yet (the drawing of the sampler and the fine array) and is lis
        sample, at each clock rate. The model interpolates each code's error over the input.
      - Row ``sampler_conversion_error`` (``sampler_check``): the whole converter on transistors converts both
        inputs of codes 0, 8 and 15, and its coarse top plates at the fine sample are held within 0.1 LSB of
-       the model's sampler at every corner. ``model_linearity`` after the change.
+       the model's sampler at every corner; since DR20, 0.03 LSB at and between the block run's points. ``model_linearity`` after the change.
    * - DR14
      - The model's sampler tracked without distortion (one aperture delay from two ramps at mid-scale), so the
        stretch SFDR had no transistor basis, and DR7's track-and-hold run was never made.
@@ -186,7 +187,8 @@ that is not built yet (the drawing of the sampler and the fine array) and is lis
        held record gives HD2, HD3 and SFDR, and a fit of its error gives the model a track delay
        t0 + t1·v + t2·v² that multiplies the input's slope.
      - Rows ``sampler_hd2``, ``sampler_hd3`` and ``sampler_sfdr`` (printed by ``model_tone``) at every
-       corner. HD3 at ss_cold misses the plan's -72 dBc and is listed in ``signoff/pending``.
+       corner. HD3 at ss_cold missed the plan's -72 dBc (-70.2 dBc) with transmission gates, and meets it with
+       the bootstrapped sampling switches of C1 (-102.2 dBc).
    * - DR15
      - The 3 MS/s figure reused 2 MS/s block runs (sampler levels after 31.25 ns, fine steps read at 15.5 ns
        where the 48 MHz decision comes at 10.4 ns) and a 10 mV settling step with no saturation recovery.

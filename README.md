@@ -26,32 +26,39 @@ capacitance. Model figures are from the real-number SystemVerilog model (`model/
 the unchanged sequencer, whose every parameter comes from block runs of the same cells at the same corner and
 mismatch sample. The bench names are those of `signoff/hawsegsar.toml`, and
 `signoff sim signoff/hawsegsar.toml BENCH --corner C` repeats a run. Every figure is from the CI run of
-`signoff run` on a clean clone (`.ci/run`) of revision 8e3c758. INL, DNL and offset are the worst of the ten
-fixed-seed mismatch samples that the rows run at each corner. Each block of a sample (sampler, fine array,
+`signoff run` on a clean clone (`.ci/run`) of revision 475f974. INL, DNL and offset are the worst of the ten
+fixed-seed mismatch samples that the rows run at each corner. INL and DNL after calibration are read from
+transitions sampled every 1/32 LSB wherever one could set a worst figure: the scan is dense near every segment
+boundary, and dense scans at the same trims then cover every other transition that its coarser reading leaves
+in doubt. The model's noise still moves a worst figure between runs with other noise draws: two such scans
+of `tests/cases/model_tt.parameters` gave a worst INL of 0.26 and 0.42 LSB. Each block of a sample (sampler, fine array,
 core) draws its mismatch from a seed of its own, and a sample number gives the same capacitor draws at every
 corner, so the three corners share their draws.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| INL after calibration, code density, worst of 10 samples (model) | ±1.0 LSB | 0.71 LSB | 0.61 LSB | 0.75 LSB | `model_linearity` |
-| DNL after calibration, most negative of 10 samples (model) | ≥ -0.9 LSB | -0.50 LSB | -0.38 LSB | -0.69 LSB | `model_linearity` |
-| Offset after calibration, best-fit line at mid-scale, worst of 10 samples (model) | ±2 LSB | -0.31 LSB | -0.25 LSB | -0.31 LSB | `model_linearity` |
-| MSB transition error T[512] - 512 after calibration, worst of 10 samples (model) | | -0.42 LSB | -0.64 LSB | -0.45 LSB | `model_linearity` |
-| SNDR, -1 dBFS near Nyquist, 2 MS/s (model; amplifier noise from .noise, comparator noise the larger of its .noise estimate and 0.6 mV) | ≥ 55 dB | 59.04 dB | 59.32 dB | 58.74 dB | `model_tone` |
-| The same with the comparator's .noise estimate alone (model) | | 60.39 dB | 59.91 dB | 60.14 dB | `model_tone` |
-| SFDR, same tone (model, stretch) | ≥ 66 dB | 81.5 dB | 70.5 dB | 77.1 dB | `model_tone` |
-| SNDR at 3 MS/s, from 48 MHz block runs (model, stretch) | ≥ 52 dB | 59.00 dB | 57.27 dB | 58.77 dB | `model_tone` |
-| Segment-7 conversions with the model's calibration codes | ±1.5 LSB | 1 LSB | 0 LSB | 0 LSB | `segment7` |
+| INL after calibration, code density, worst of 10 samples (model) | ±1.0 LSB | 0.73 LSB | 0.66 LSB | 0.69 LSB | `model_linearity` |
+| DNL after calibration, most negative of 10 samples (model) | ≥ -0.9 LSB | -0.50 LSB | -0.38 LSB | -0.47 LSB | `model_linearity` |
+| Offset after calibration, best-fit line at mid-scale, worst of 10 samples (model) | ±2 LSB | -0.25 LSB | -0.21 LSB | -0.23 LSB | `model_linearity` |
+| MSB transition error T[512] - 512 after calibration, worst of 10 samples (model) | | -0.30 LSB | -0.30 LSB | -0.36 LSB | `model_linearity` |
+| SNDR, -1 dBFS near Nyquist, 2 MS/s (model; amplifier noise from .noise, comparator noise the larger of its .noise estimate and 0.6 mV) | ≥ 55 dB | 59.16 dB | 59.66 dB | 58.79 dB | `model_tone` |
+| The same with the comparator's .noise estimate alone (model) | | 60.41 dB | 60.39 dB | 60.11 dB | `model_tone` |
+| SFDR, same tone (model, stretch) | ≥ 66 dB | 82.4 dB | 79.5 dB | 78.2 dB | `model_tone` |
+| SNDR at 3 MS/s, from 48 MHz block runs (model, stretch) | ≥ 52 dB | 59.16 dB | 58.07 dB | 58.78 dB | `model_tone` |
+| Segment-7 conversions with the model's calibration codes, after a lead-in conversion | ±1.5 LSB | 1 LSB | 0 LSB | 0 LSB | `segment7` |
 | Model against the extracted core, amplifier output at the fine sample | ≤ 2 mV | 0.067 mV | 0.274 mV | 0.025 mV | `amp_agreement` (core) |
-| Whole converter against the model's sampler, coarse top plates at the fine sample | ≤ 0.1 LSB | 0.029 LSB | 0.022 LSB | 0.021 LSB | `sampler_check` |
-| Sampler's track and hold, -1 dBFS at 952 kHz: HD2 | ≤ -72 dBc | -126.1 dBc | -114.6 dBc | -125.7 dBc | `model_tone` |
-| The same: HD3 | ≤ -72 dBc | -82.9 dBc | **-70.2 dBc** | -86.9 dBc | `model_tone` |
-| The same: SFDR | ≥ 72 dBc | 82.9 dBc | **70.2 dBc** | 86.9 dBc | `model_tone` |
-| Segment-7 conversions after a calibration of segments 4, 6 and 7 | ±1.5 LSB | 0 LSB | 0 LSB | 0 LSB | `selfcal` |
+| Extracted core's amplifier output at the fine sample against its settled value, fine array as load, largest over ±60 mV | 0.2 mV budget | 0.069 mV | **0.422 mV** | 0.036 mV | `amp_agreement` (core) |
+| Whole converter against the model's sampler, coarse top plates 0.2 ns before the fine sample, 15 inputs at and between the block run's points of codes 0, 8 and 15 | ≤ 0.03 LSB | 0.013 LSB | 0.022 LSB | 0.018 LSB | `sampler_check` |
+| The same against a model without the sampling error, which the row must reject | | 0.041 LSB | 0.060 LSB | 0.035 LSB | `sampler_check` |
+| Sampler's track and hold, -1 dBFS at 952 kHz: HD2 | ≤ -72 dBc | -128.2 dBc | -113.8 dBc | -129.9 dBc | `model_tone` |
+| The same: HD3 | ≤ -72 dBc | -107.7 dBc | -102.2 dBc | -109.5 dBc | `model_tone` |
+| The same: SFDR | ≥ 72 dBc | 101.4 dBc | 97.9 dBc | 103.8 dBc | `model_tone` |
+| Segment-7 conversions after a calibration of the segments that its inputs can meet | ±1.5 LSB | 0 LSB | 0 LSB | 0 LSB | `selfcal` |
 | The same at ff, 1.08 V, 85 °C | ±1.5 LSB | | | 1 LSB | `selfcal` |
-| The same with mismatch, two fixed-seed samples at ss_cold | ±1.5 LSB | | 1 LSB, 1 LSB | | `selfcal` |
-| Analog power at 2 MS/s (vdd, vrefp, vrefn, vcmt, ibias) | ≤ 0.7 mW | 0.361 mW | | | `power` |
+| The same with mismatch, two fixed-seed samples at ss_cold | ±1.5 LSB | | 0 LSB, 1 LSB | | `selfcal` |
+| Analog power at 2 MS/s (vdd, vrefp, vrefn, vcmt, ibias) | ≤ 0.7 mW | 0.357 mW | | | `power` |
 | Fine top plates' common mode at the fine-phase decisions | 0.6 to 0.8 V | 0.789 V | 0.837 V | 0.735 V | `selfcal` |
+| The same in the fine array's block run, where the model takes the comparator's fine-phase offset | within 10 mV of the above | 0.790 V | 0.838 V | 0.736 V | `segment7` |
 | Residue amplifier gain at zero input | 3.1 to 5.5 | 4.11 | 4.94 | 3.48 | `amp_curve` |
 | Residue amplifier time constant, 0.8 pF load | ≤ 2.4 ns | 2.17 ns | 2.30 ns | 2.04 ns | `amp_step` |
 | Comparator decision time for 1 mV | ≤ 8 ns | 2.46 ns | 3.45 ns | 2.15 ns | `comparator_decide` |
@@ -59,14 +66,14 @@ corner, so the three corners share their draws.
 | Amplifier input offset with mismatch, sigma of 30 samples | | 1.61 mV | 1.64 mV | 1.59 mV | `core_offsets` |
 | Amplifier output offset, mean ± 3 sigma | ±4 LSB (fine) | -3.39 to 3.00 | **-4.14** to 3.67 | -2.83 to 2.49 | `core_offsets` |
 | Offset trim needed at the segment-0 start, worst of 30 samples | ≤ 24 of 32 LSB | 4.3 LSB | 11.6 LSB | 6.7 LSB | `core_offsets` |
-| Sampling gate R_on, worst over 0.2 to 1.0 V | ≤ 120 Ω | 36 Ω | 104.9 Ω | 23 Ω | `sampler_ron` |
-| Hold path between the top plates | ≤ 150 Ω | 57 Ω | 80 Ω | 52 Ω | `sampler_ron` |
-| Sampling error, largest | ≤ 0.25 LSB | 0.075 LSB | 0.114 LSB | 0.063 LSB | `sampler_track` |
-| Top plates' least headroom below vdd | ≥ 20 mV | 165 mV | 35.7 mV | 288 mV | `sampler_track` |
-| Top plates' common-mode step at release | ≤ 15 mV | 13.6 mV | 13.3 mV | 13.3 mV | `sampler_track` |
+| Sampling switch R_on, worst over 0.2 to 1.0 V | ≤ 120 Ω | 17 Ω | 25 Ω | 15 Ω | `sampler_ron` |
+| Hold path between the top plates | ≤ 150 Ω | 57 Ω | 83 Ω | 52 Ω | `sampler_ron` |
+| Sampling error, largest | ≤ 0.25 LSB | 0.095 LSB | 0.147 LSB | 0.062 LSB | `sampler_track` |
+| Top plates' least headroom below vdd | ≥ 20 mV | 168 mV | 38.0 mV | 291 mV | `sampler_track` |
+| Top plates' common-mode step at release | ≤ 15 mV | 13.6 mV | 12.5 mV | 13.3 mV | `sampler_track` |
 | Fine LSB at the amplifier output | 5.94 to 6.56 mV | 6.255 mV | 6.219 mV | 6.300 mV | `fine_dac_steps` |
-| Coarse MSB step error with MIM mismatch, sigma of 30 samples | ≤ 0.22 LSB | 0.208 LSB | | | `coarse_levels` |
-| Largest coarse level error with MIM mismatch, mean + 3 sigma | ≤ 0.7 LSB | 0.55 LSB | | | `coarse_levels` |
+| Coarse MSB step error with MIM mismatch, sigma of 30 samples | ≤ 0.22 LSB | **0.224 LSB** | | | `coarse_levels` |
+| Largest coarse level error with MIM mismatch, mean + 3 sigma | ≤ 0.7 LSB | 0.57 LSB | | | `coarse_levels` |
 | Fine step error with MIM mismatch, worst of 10 samples | ≤ 0.5 LSB | 0.045 LSB | | | `fine_steps` |
 | Sequencer bench on the model, failing groups | 0 | 0 | | | `sequencer` |
 | Sequencer outputs unknown after reset, in Icarus | 0 | 0 | | | `sequencer` |
@@ -93,17 +100,16 @@ comparator (right) has its input pair as a common-centroid quad and its latch mi
 ![Layout of the core](doc/figures/core_layout.png)
 
 Open items are listed in `signoff/pending`, and `signoff run` prints them as open: the amplifier's output offset
-with mismatch at ss_cold, the budgets that the crossings miss, the sampler's HD3 at ss_cold, the fine-phase
-common mode of the fine array's block run, the bootstrap devices' stress until the sampler is drawn, and CI's
-time.
+with mismatch at ss_cold, the budgets that the crossings miss, the amplifier's settling at the fine sample at
+ss_cold, the coarse MSB step's sigma over the fixed draws, the bootstrap devices' stress until the sampler is
+drawn, the bootstraps' droop in a long idle, and CI's time. The first conversion after reset is not valid,
+because the sampling switches' bootstraps charge in the first hold.
 
-A whole CI run (`.ci/run` on a clean clone of revision 8e3c758: build, tests and `signoff run` on both
-configurations at once) took 2472 s of wall time and 265 CPU minutes on 8 cores, against the 30 minutes and
-200 CPU minutes that CI aims at, and is listed. A second run, of revision 3743f5d (documents changed only),
-took 2668 s and 293 minutes with every figure the same. The runs before this revision took 3904 and 4503 s and
-about 400 minutes. The spec stage takes 1898 s with eight runs at a time and the planted faults 562 s after it.
-`doc/corners.rst` has each bench's minutes: the 30 samples of `model_linearity` take 95 minutes and the six
-`selfcal` runs 45.
+A whole CI run (`.ci/run` on a clean clone of revision 475f974: build, tests and `signoff run` on both
+configurations at once) took 2603 s of wall time and 277 CPU minutes on 8 cores, against the 30 minutes
+and 200 CPU minutes that CI aims at, and is listed. `doc/corners.rst` has each bench's minutes: the 30 samples
+of `model_linearity` take 83 minutes, the six `selfcal` runs 59 (their calibration grew from four
+frames to eight) and the three `sampler_check` runs 37 (sixteen conversions each, where there were six).
 
 ## Use
 
