@@ -130,8 +130,8 @@ def main():
     link.symlink_to(ROOT / "build" / "cosim" / IMAGE)
     if not link.resolve().is_file():
         raise BlockRunError(f"build/cosim/{IMAGE} is missing: run make rtl")
-    # The first conversion after reset read -790 mV 0.32 LSB off at ss_cold, so a lead-in conversion of the first
-    # input goes ahead, as the block run's lead-in frame does.
+    # The first conversion after reset read -790 mV 0.32 LSB off at ss_cold, so a warm-up conversion of the first
+    # input goes ahead, as the block run's warm-up frame does.
     converted = inputs[:1] + inputs
     stop = RESET_RELEASE + (2 + 8 + 16 * len(converted) + 4) * PERIOD
     measures = ["let top_difference = v(xadc.coarse_topp) - v(xadc.coarse_topn)"]

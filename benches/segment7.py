@@ -89,7 +89,7 @@ def main():
     if not link.resolve().is_file():
         raise BlockRunError("build/cosim/segment7_top.vvp is missing: run make rtl")
     # The first conversion after reset samples through gates whose bootstraps charge only in the first hold,
-    # so a lead-in conversion of the first input goes ahead and is not judged.
+    # so a warm-up conversion of the first input goes ahead and is not judged.
     converted = levels[:1] + levels
     inputs = {FIRST_SELECT + 1 + number: level for number, level in enumerate(levels)}
     writes = len(hex_text.split())
@@ -100,14 +100,14 @@ def main():
     conversions = parse_conversions(text)
     if len(conversions) != len(converted):
         raise MeasurementError(f"{len(conversions)} conversions for {len(converted)} inputs")
-    lead_in, conversions = conversions[0], conversions[1:]
+    warm_up, conversions = conversions[0], conversions[1:]
     errors = code_errors(conversions, inputs)
     measured = {one["select"]: one for one in conversions}
 
     # results
     print(f"max_error_lsb = {abs(max_abs_error(errors))}")
-    print(f"lead-in conversion of {levels[0]}: coarse {lead_in['coarse']} segment {lead_in['segment']} "
-          f"fine {lead_in['fine']} code {lead_in['code']}, not judged")
+    print(f"warm-up conversion of {levels[0]}: coarse {warm_up['coarse']} segment {warm_up['segment']} "
+          f"fine {warm_up['fine']} code {warm_up['code']}, not judged")
     for (select, level), model_select in zip(inputs.items(), SEGMENT7_INPUTS):
         found = measured[select]
         print(f"input {level}: model code {predicted[model_select]}, "

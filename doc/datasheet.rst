@@ -164,7 +164,7 @@ typical figure is at tt. A figure with mismatch is a sigma or a worst case over 
      - 1
      -
      - LSB
-     - ``segment7``, transistors with the model's codes loaded, after a lead-in conversion
+     - ``segment7``, transistors with the model's codes loaded, after a warm-up conversion
    * - Residue amplifier gain at zero input
      - 3.48
      - 4.11

@@ -322,9 +322,9 @@ A sampler check that could not fail
 ``sampler_check`` converted at the block run's own points, where the model reads the block run back, and
 passed at 0.029 LSB against 0.1 LSB, while a model without the sampling error would have read at most
 0.076 LSB. It now converts each checked code at the two points, their midpoint and 15 mV outside each, after a
-lead-in conversion, and reads the top plates 0.2 ns before the fine-sample edge as the block run does. Read as
+warm-up conversion, and reads the top plates 0.2 ns before the fine-sample edge as the block run does. Read as
 follow fell, the edge had already kicked the end codes' plates by about 0.013 LSB. The first conversion after
-reset read -790 mV 0.32 LSB off at ss_cold, so the lead-in goes ahead. The block run's step went from 2 to 1 ns.
+reset read -790 mV 0.32 LSB off at ss_cold, so the warm-up conversion goes ahead. The block run's step went from 2 to 1 ns.
 On the old transmission-gate sampler the check could still not tell the two models apart at tt and ff_hot,
 because the block run and the converter differed by a gain of up to 6e-4 inside each code and an offset near
 0.015 LSB at code 8, as much as the sampling error itself. With the bootstrapped sampling switches the sampling
@@ -342,7 +342,7 @@ loads the model's trims and converts straight after reset, with no calibration f
 The converter idles in track, and the sampling switches' bootstraps charge only in hold, so in the first track
 the gates sit at vdd - Vt, about 0.5 V at ss_cold, and hardly conduct for an input near 0.6 V. The first
 input, 376.35 LSB, came out as coarse 7, code 497. The first conversion after reset is therefore not valid,
-as the datasheet says, and ``segment7`` converts its first input once as a lead-in before the four that it
+as the datasheet says, and ``segment7`` converts its first input once as a warm-up before the four that it
 judges, as ``sampler_check`` does. At tt and ff_hot the same conversion came out right, because vdd - Vt is
 higher there.
 

@@ -247,7 +247,7 @@ that is not built yet (the drawing of the sampler and the fine array) and is lis
        would have passed too.
      - minor
      - Each checked code is converted at the two points, their midpoint and 15 mV outside each, after a
-       lead-in conversion, and read 0.2 ns before the fine-sample edge as the block run is. The block run's
+       warm-up conversion, and read 0.2 ns before the fine-sample edge as the block run is. The block run's
        step is 1 ns. The limit is 0.03 LSB, below the error that the model adds at every corner.
      - Row ``sampler_conversion_error``: 0.013, 0.022 and 0.018 LSB at tt, ss_cold and ff_hot, where a model
        without the error reads 0.041, 0.060 and 0.035 LSB. ``tests/test_sampler_check.py`` on the recorded
@@ -262,7 +262,7 @@ that is not built yet (the drawing of the sampler and the fine array) and is lis
      - The first conversion after reset is not valid, and the datasheet says so. CI's first run of the change
        found it: ``segment7`` at ss_cold converted its first input, 376.35 LSB, as coarse 7, code 497, because
        an unboosted gate at vdd - Vt hardly conducts there. ``segment7`` and ``sampler_check`` now convert a
-       lead-in first and do not judge it, and every other bench calibrates or holds before its measured
+       warm-up first and do not judge it, and every other bench calibrates or holds before its measured
        frames, except ``coarse_levels``, whose first frame at code 0 reads in line with the other levels. A
        converter left tracking for long keeps its boosted gates floating, and their leakage is listed as not
        yet simulated. The edge stress joins the pending

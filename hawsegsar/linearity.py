@@ -170,7 +170,8 @@ def resolved_linearity(levels, codes, convert, resolved=RESOLVED_STEP):
 
     Each pass scans a window around the transitions that could still set a worst figure, at the points of the
     resolved step's grid that the ramp lacks, with convert(levels) giving their codes. Levels must lie on that
-    grid. A pass takes twice as many transitions as the one before, the furthest first. A ramp that needs more than MOST_REFINEMENTS passes fails."""
+    grid. A pass takes twice as many transitions as the one before, the furthest first. A ramp that needs more
+    than MOST_REFINEMENTS passes fails."""
     grid = {round(level / resolved): code for level, code in zip(levels, codes)}
     if any(abs(key * resolved - level) > 1e-9 for key, level in zip(grid, levels)) or len(grid) != len(levels):
         raise MeasurementError(f"the ramp's levels are not distinct points of a {resolved:g} LSB grid")

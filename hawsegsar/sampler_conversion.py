@@ -55,7 +55,7 @@ def _edges(levels, period, high="{vdd}"):
 
 
 def schedule(inputs, period):
-    """Include text for the deck: a lead-in frame that repeats the first input, then one frame per input."""
+    """Include text for the deck: a warm-up frame that repeats the first input, then one frame per input."""
     frames = [inputs[0]] + list(inputs)
     clocks = [clock for code, _ in frames for clock in frame_clocks(code)]
 

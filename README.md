@@ -45,7 +45,7 @@ corner, so the three corners share their draws.
 | The same with the comparator's .noise estimate alone (model) | | 60.41 dB | 60.39 dB | 60.11 dB | `model_tone` |
 | SFDR, same tone (model, stretch) | ≥ 66 dB | 82.4 dB | 79.5 dB | 78.2 dB | `model_tone` |
 | SNDR at 3 MS/s, from 48 MHz block runs (model, stretch) | ≥ 52 dB | 59.16 dB | 58.07 dB | 58.78 dB | `model_tone` |
-| Segment-7 conversions with the model's calibration codes, after a lead-in conversion | ±1.5 LSB | 1 LSB | 0 LSB | 0 LSB | `segment7` |
+| Segment-7 conversions with the model's calibration codes, after a warm-up conversion | ±1.5 LSB | 1 LSB | 0 LSB | 0 LSB | `segment7` |
 | Model against the extracted core, amplifier output at the fine sample | ≤ 2 mV | 0.067 mV | 0.274 mV | 0.025 mV | `amp_agreement` (core) |
 | Extracted core's amplifier output at the fine sample against its settled value, fine array as load, largest over ±60 mV | 0.2 mV budget | 0.069 mV | **0.422 mV** | 0.036 mV | `amp_agreement` (core) |
 | Whole converter against the model's sampler, coarse top plates 0.2 ns before the fine sample, 15 inputs at and between the block run's points of codes 0, 8 and 15 | ≤ 0.03 LSB | 0.013 LSB | 0.022 LSB | 0.018 LSB | `sampler_check` |
