@@ -3,8 +3,8 @@ XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := sampler residue_amp fine_dac comparator
 BUILD := build
 
-.PHONY: all cells rtl layout core-picture test signoff clean selfcal crossings near-nyquist model-plots flow long-sweep
-all: cells rtl layout
+.PHONY: all cells rtl model layout core-picture test signoff clean selfcal crossings near-nyquist model-plots flow long-sweep
+all: cells rtl model layout
 
 cells: $(CELLS:%=$(BUILD)/cells/%.spice) $(BUILD)/cells/core.spice
 
@@ -19,6 +19,16 @@ $(BUILD)/cells/%.spice: cells/%.sch
 	@! grep -q 'IS MISSING' $(BUILD)/cells/raw/$*.spice || { grep 'IS MISSING' $(BUILD)/cells/raw/$*.spice; exit 1; }
 	sed -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 	    -e '/^\*\*\.subckt /{s/^\*\*//;:a' -e 'n;s/^\*+/+/;ta' -e '}' $(BUILD)/cells/raw/$*.spice >$@
+
+# The real-number model's bench, compiled once by Verilator for every model run (about sixty times faster than
+# Icarus on the same sources, with the same codes); --no-sched-zero-delay since the bench has no zero delay
+MODEL_SOURCES := rtl/sequencer.sv model/analog_model.sv benches/model/model_bench.sv
+model: $(BUILD)/model/model_bench
+
+$(BUILD)/model/model_bench: $(MODEL_SOURCES)
+	@mkdir -p $(BUILD)/model
+	verilator --binary --timing --no-sched-zero-delay --top-module model_bench -Mdir $(BUILD)/model/obj \
+	    -o ../model_bench $(MODEL_SOURCES) >$(BUILD)/model/verilator.log 2>&1 || { cat $(BUILD)/model/verilator.log; exit 1; }
 
 # the core's layout: Magic places the kit's generators, then EXTBlock goes over the rppd bodies that Magic leaves bare
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

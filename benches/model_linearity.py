@@ -11,7 +11,7 @@ from hawsegsar.blockruns import BlockRunError, setting_from_environment  # noqa:
 from hawsegsar.characterise import characterise  # noqa: E402
 from hawsegsar.linearity import RESOLVED_STEP, code_density_transitions, linearity, resolved_linearity  # noqa: E402
 from hawsegsar.measure import LSB_VOLTS, MeasurementError  # noqa: E402
-from hawsegsar.model import CLOCK_2MSPS, build, loads_text, parameter_text, run  # noqa: E402
+from hawsegsar.model import CLOCK_2MSPS, bench_image, loads_text, parameter_text, run  # noqa: E402
 
 # The scan runs past both ends of the range. Within 1 LSB of every segment boundary (and so of every coarse
 # transition, each of which is also one) the step is 1/32 LSB, elsewhere 1/8 LSB, and dense scans then take
@@ -91,7 +91,7 @@ def main():
 
     figures = characterise(setting)
     parameters = parameter_text(figures, CLOCK_2MSPS)
-    image = build(setting.folder)
+    image = bench_image()
 
     # trims at zero, then the sequencer's own calibration against the endpoint inputs
     coarse_levels = scan_levels(BEFORE_STEP, BEFORE_STEP, BEFORE_SPAN)

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from hawsegsar.blockruns import BlockRunError, setting_from_environment  # noqa: E402
 from hawsegsar.characterise import characterise  # noqa: E402
 from hawsegsar.measure import MeasurementError  # noqa: E402
-from hawsegsar.model import CLOCK_2MSPS, CLOCK_3MSPS, build, parameter_text, run  # noqa: E402
+from hawsegsar.model import CLOCK_2MSPS, CLOCK_3MSPS, bench_image, parameter_text, run  # noqa: E402
 from hawsegsar.spectrum import coherent_cycles, tone_figures  # noqa: E402
 
 SAMPLES = 4096
@@ -33,7 +33,7 @@ def main():
     setting = setting_from_environment(minutes=30)
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     figures = characterise(setting, periods=(CLOCK_2MSPS, CLOCK_3MSPS), tone=True)
-    image = build(setting.folder)
+    image = bench_image()
     budget = {"noise_comparator": max(COMPARATOR_NOISE_BUDGET, figures.noise_comparator)}
 
     slow, slow_frequency, slow_run = tone(image, setting.folder, figures, CLOCK_2MSPS, seed, "tone_2msps", budget)

@@ -13,7 +13,7 @@ from hawsegsar.blockruns import PERIOD, BlockRunError, read_figures, run_deck  #
 from hawsegsar.characterise import characterise  # noqa: E402
 from hawsegsar.blockruns import setting_from_environment  # noqa: E402
 from hawsegsar.measure import MeasurementError, parse_conversions  # noqa: E402
-from hawsegsar.model import build, loads_text, parameter_text, run  # noqa: E402
+from hawsegsar.model import bench_image, loads_text, parameter_text, run  # noqa: E402
 from segment7 import INPUT_LINE, RESET_RELEASE, converter_body  # noqa: E402
 
 # A lead-in conversion, then 16 more: at 15/32 of the sample rate each sample is 191.25 degrees on from the one
@@ -33,7 +33,7 @@ def main():
 
     # the model's calibration, as segment7 takes it
     figures = characterise(setting, tone=True)
-    image = build(setting.folder)
+    image = bench_image()
     parameters = parameter_text(figures, PERIOD)
     calibration = run(image, setting.folder, "calibration", parameters, PERIOD, seed, levels=[512.5]).calibration
     hex_text = loads_text(calibration)

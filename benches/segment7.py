@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 from hawsegsar.blockruns import PERIOD, BlockRunError, read_figures, run_deck, setting_from_environment  # noqa: E402
 from hawsegsar.characterise import characterise  # noqa: E402
 from hawsegsar.calibration import CalibrationError  # noqa: E402
-from hawsegsar.model import build, loads_text, parameter_text, run  # noqa: E402
+from hawsegsar.model import bench_image, loads_text, parameter_text, run  # noqa: E402
 from hawsegsar.measure import (SEGMENT7_INPUTS, MeasurementError, code_errors, max_abs_error,  # noqa: E402
                                parse_conversions)
 
@@ -74,7 +74,7 @@ def main():
 
     # block runs, and the sequencer's calibration on the model, which also converts the four inputs
     figures = characterise(setting)
-    image = build(setting.folder)
+    image = bench_image()
     levels = list(SEGMENT7_INPUTS.values())
     model_run = run(image, setting.folder, "model", parameter_text(figures, PERIOD), PERIOD, seed, levels=levels)
     calibration = model_run.calibration

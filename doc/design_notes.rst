@@ -353,3 +353,21 @@ The same CI run lost ``model_linearity`` at ff_hot, mismatch sample 3. The compa
 staircase stopped with "Timestep too small" at a 1 ns maximum step and again at 0.5 ns. The deck also stopped
 at 0.7 ns, without ``noopiter`` too, and passed at 2 ns and 0.25 ns. A block run that stalls now runs at half
 its step and then at a quarter before it fails.
+
+The model's bench in Verilator
+------------------------------
+
+The model's runs in Icarus took a fifth to a third of each ``model_linearity`` sample (20 s at tt, 46 s at
+ss_cold with the directed cases, against 97 s for the sample's block runs). Compiled by Verilator the same
+bench runs a calibration and 14279 levels in 0.23 s where Icarus took 13.9 s. The first Verilator build gave
+other calibration codes with the noise on, and other codes for a tone at 3 MS/s even without it, for three
+reasons. The bench set the sequencer's inputs with nonblocking assignments in its initial block, which
+Verilator runs as blocking ones, so the sequencer took ``start`` one clock early. The two uniform draws of a
+normal draw stood in one expression, whose operands C++ may evaluate in either order. And Verilator's
+``$realtime`` inside an expression is whole nanoseconds, so the tone was read at 10 ns where the clock edge
+fell at 10.417 ns. The bench now changes the sequencer's inputs 1 ps after the edge, the two draws are two
+statements, and the tone's time is counted in half periods. On the calibrated levels of ``model_linearity`` at
+tt and on both tones of ``model_tone`` at tt, Icarus gives the same codes on the new sources as on the old ones,
+and Verilator the same again; ``model_linearity`` at ss_cold, directed cases too, and ``model_tone`` at tt print
+the same figures in Verilator as in Icarus. ``tests/test_model_simulators.py`` holds the two simulators to each
+other.

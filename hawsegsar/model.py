@@ -1,4 +1,5 @@
-"""Runs of the real-number SystemVerilog model: its parameter file, its build in Icarus and its results."""
+"""Runs of the real-number SystemVerilog model: its parameter file, its bench as make builds it in Verilator, and
+its results."""
 
 import math
 import re
@@ -13,6 +14,7 @@ from hawsegsar.measure import FULL_SCALE_CODES, LSB_VOLTS
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "rtl" / "sequencer.sv", ROOT / "model" / "analog_model.sv", ROOT / "benches" / "model" / "model_bench.sv"]
+IMAGE = ROOT / "build" / "model" / "model_bench"
 PROBE_SOURCES = [ROOT / "model" / "analog_model.sv", ROOT / "benches" / "model" / "amplifier_probe.sv"]
 
 FINE_SAMPLING_CAP = 0.6e-12
@@ -75,8 +77,15 @@ def parameter_text(figures, period, overrides=None):
     return "\n".join(lines) + "\n"
 
 
-def build(folder, sources=SOURCES, name="model_bench"):
-    """The model bench compiled into folder, from the sources as they are now."""
+def bench_image(image=IMAGE):
+    """The model bench, compiled by make (target model) from the sequencer, the model and the bench."""
+    if not Path(image).is_file():
+        raise ModelRunError(f"{image} is missing: run make model")
+    return Path(image)
+
+
+def build_probe(folder, sources=PROBE_SOURCES, name="amplifier_probe"):
+    """The amplifier probe compiled by Icarus into folder, from the sources as they are now."""
     for tool in ("iverilog", "vvp"):
         if not shutil.which(tool):
             raise ModelRunError(f"{tool} is not installed")
@@ -110,7 +119,7 @@ def run(image, folder, name, parameters, period, seed, noise=True, calibrate=Tru
     parameter_file = folder / f"{name}.parameters"
     parameter_file.write_text(parameters)
     codes_file, calibration_file = folder / f"{name}.codes", folder / f"{name}.calibration"
-    arguments = ["vvp", "-n", str(image), f"+parameters={parameter_file}", f"+period_ns={period * 1e9:.9g}",
+    arguments = [str(image), f"+parameters={parameter_file}", f"+period_ns={period * 1e9:.9g}",
                  f"+seed={seed}", f"+noise={int(noise)}", f"+calibrate={int(calibrate)}", f"+codes={codes_file}",
                  f"+calibration={calibration_file}"]
     if loads is not None:
@@ -199,7 +208,7 @@ def amplifier_text(curve, tau_fine):
 def fine_sample_outputs(folder, parameters, pairs, period):
     """The model's amplifier output at the fine sample for each (u, u in the clock before)."""
     folder = Path(folder)
-    image = build(folder, PROBE_SOURCES, "amplifier_probe")
+    image = build_probe(folder)
     parameter_file, points_file, outputs_file = (folder / f"probe.{suffix}" for suffix in ("parameters", "points", "outputs"))
     parameter_file.write_text(parameters)
     points_file.write_text("".join(f"{now:.9g} {earlier:.9g}\n" for now, earlier in pairs))

@@ -66,6 +66,10 @@ module analog_model (
     real noise_comparator = 0.0;
     bit  noise_on = 1'b1;
 
+    function automatic real magnitude(input real x);
+        return x < 0.0 ? -x : x;
+    endfunction
+
     // seeded normal draws
     longint unsigned state = 64'h9e3779b97f4a7c15;
 
@@ -78,8 +82,12 @@ module analog_model (
         return (value + 0.5) / 9007199254740992.0;
     endfunction
 
+    // two statements, so that the order of the two draws is the same in every simulator
     function automatic real normal();
-        return $sqrt(-2.0 * $ln(uniform())) * $cos(6.283185307179586 * uniform());
+        real radius, angle;
+        radius = $sqrt(-2.0 * $ln(uniform()));
+        angle = 6.283185307179586 * uniform();
+        return radius * $cos(angle);
     endfunction
 
     function automatic real draw(input real sigma);
@@ -185,7 +193,7 @@ module analog_model (
         if (amplifier_only) begin
             if (amp_points < 2 || tau_fine <= 0.0)
                 fail({path, " lacks the amplifier curve or tau_fine"});
-        end else if (scalars != 2047 || levels != 16'hffff || steps != 23'h7fffff || settling != 7
+        end else if (scalars != 2047 || levels != 'hffff || steps != 'h7fffff || settling != 7
                      || !(delays == 0 || delays == 7))
             fail($sformatf("%s lacks figures (scalars %h, levels %h, steps %h, settling %h, delays %h)", path,
                            scalars, levels, steps, settling, delays));
@@ -255,7 +263,7 @@ module analog_model (
     function automatic real coarse_decision_output(input real u_now, input real u_earlier);
         real swing, share;
         swing = amplifier(u_earlier) - amplifier(u_now);
-        share = $abs(swing) / saturated_swing;
+        share = magnitude(swing) / saturated_swing;
         if (share > 1.0)
             share = 1.0;
         return amplifier(u_now) + $exp(-half_period / (tau_coarse + (tau_saturated - tau_coarse) * share)) * swing;
@@ -328,7 +336,7 @@ module analog_model (
             difference = alpha * (fine_level(seg, fine_bit, offset, slope) - a_fine);
         end
         overdrive = difference - (follow ? comparator_offset_coarse : comparator_offset_fine) + draw(noise_comparator);
-        decide_time = decide_at_1mv + regeneration * $ln(1.0e-3 / ($abs(overdrive) + 1.0e-15));
+        decide_time = decide_at_1mv + regeneration * $ln(1.0e-3 / (magnitude(overdrive) + 1.0e-15));
         if (decide_time < half_period)
             decision <= overdrive > 0.0;
     end

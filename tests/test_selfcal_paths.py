@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from hawsegsar.measure import SEGMENT7_INPUTS, ideal_code
-from hawsegsar.model import CLOCK_2MSPS, build, run
+from hawsegsar.model import CLOCK_2MSPS, bench_image, run
 
 CASES = Path(__file__).parent / "cases"
 DIRECTED = json.loads((CASES / "selfcal_paths.json").read_text())
@@ -15,8 +15,8 @@ LIMIT_LSB = 1.5
 
 
 @pytest.fixture(scope="module")
-def image(tmp_path_factory):
-    return build(tmp_path_factory.mktemp("selfcal_paths"))
+def image():
+    return bench_image()
 
 
 def masks_of_the_tester():

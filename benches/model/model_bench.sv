@@ -38,20 +38,27 @@ module model_bench;
     );
 
     // The clock's half period is rounded to the 1 ps time step here, and the tone is set from the clock as run,
-    // so that its record stays coherent.
+    // so that its record stays coherent. The time of an edge is counted in half periods, since Verilator's
+    // $realtime in an expression is whole nanoseconds.
     real half_period_ns = 0.0;
+    longint half_periods = 0;
     initial begin
         wait (half_period_ns > 0.0);
-        forever #(half_period_ns) clk = ~clk;
+        forever begin
+            #(half_period_ns);
+            half_periods++;
+            clk = ~clk;
+        end
     end
 
     // a tone moves the input at every edge, before the sequencer's controls change
     bit  tone_on = 1'b0;
-    real omega;
+    real omega, now;
     always @(clk) begin
         if (tone_on) begin
-            vin = tone_amplitude * $sin(omega * $realtime * 1.0e-9);
-            vin_slope = tone_amplitude * omega * $cos(omega * $realtime * 1.0e-9);
+            now = half_periods * half_period_ns * 1.0e-9;
+            vin = tone_amplitude * $sin(omega * now);
+            vin_slope = tone_amplitude * omega * $cos(omega * now);
         end
     end
 
@@ -63,6 +70,10 @@ module model_bench;
     function automatic real input_volts(input real level);
         return (level - 512.0) * LSB;
     endfunction
+
+    // The bench changes the sequencer's inputs 1 ps after a falling edge, so that the sequencer, which acts on
+    // that edge, takes them on the next one in any simulator (Verilator runs a nonblocking assignment in an
+    // initial block as a blocking one). It reads the sequencer's outputs at the edge, before they change.
 
     // register writes from a file of {address, data} words in hex, ended by 3fff
     task automatic load_registers(input string path);
@@ -78,10 +89,11 @@ module model_bench;
             if (word == 14'h3fff)
                 break;
             @(negedge clk);
-            {load_addr, load_data} <= word;
-            load <= 1'b1;
+            #0.001;
+            {load_addr, load_data} = word;
+            load = 1'b1;
             @(negedge clk);
-            load <= 1'b0;
+            #0.001 load = 1'b0;
         end
         $fclose(fd);
     endtask
@@ -90,24 +102,27 @@ module model_bench;
     task automatic run_calibration(input int fd);
         logic [3:0] seen;
         @(negedge clk);
-        mode <= 1'b1;
-        start <= 1'b1;
+        #0.001;
+        mode = 1'b1;
+        start = 1'b1;
         seen = 4'd15;
         forever begin
             @(negedge clk);
             if (cal_point != seen) begin
                 seen = cal_point;
-                start <= 1'b0;
-                if (cal_point == 4'd15)
+                if (seen == 4'd15) begin
+                    #0.001 start = 1'b0;
                     break;
-                vin = input_volts(512.0 + 8.0 * cal_point);
+                end
+                vin = input_volts(512.0 + 8.0 * seen);
                 vin_slope = 0.0;
+                #0.001 start = 1'b0;
                 @(negedge clk);
                 @(negedge clk);
-                start <= 1'b1;
+                #0.001 start = 1'b1;
             end
         end
-        mode <= 1'b0;
+        mode = 1'b0;
         for (int s = 0; s < 8; s++)
             $fdisplay(fd, "offset %0d %0d", s, sequencer.offset_code[s]);
         for (int s = 0; s < 8; s++)
@@ -126,7 +141,7 @@ module model_bench;
         vin = input_volts(level);
         vin_slope = 0.0;
         @(negedge clk);
-        start <= 1'b1;
+        #0.001 start = 1'b1;
         while (n == 1) begin
             @(posedge valid);
             $fdisplay(sink, "%0d", code);
@@ -135,7 +150,7 @@ module model_bench;
             if (n == 1)
                 vin = input_volts(level);
             else
-                start <= 1'b0;
+                start = 1'b0;
         end
         $display("model conversions = %0d", count);
     endtask
@@ -151,7 +166,7 @@ module model_bench;
         vin = value;
         vin_slope = rate;
         @(negedge clk);
-        start <= 1'b1;
+        #0.001 start = 1'b1;
         while (n == 2) begin
             @(posedge valid);
             $fdisplay(sink, "%0d", code);
@@ -161,7 +176,7 @@ module model_bench;
                 vin = value;
                 vin_slope = rate;
             end else
-                start <= 1'b0;
+                start = 1'b0;
         end
         $display("model conversions = %0d", count);
     endtask
@@ -172,12 +187,12 @@ module model_bench;
         omega = 2.0 * PI * sample_rate * tone_cycles / tone_samples;
         tone_on = 1'b1;
         @(negedge clk);
-        start <= 1'b1;
+        #0.001 start = 1'b1;
         for (int index = 0; index < tone_samples; index++) begin
             @(posedge valid);
             $fdisplay(sink, "%0d", code);
         end
-        start <= 1'b0;
+        start = 1'b0;
         tone_on = 1'b0;
         $display("model conversions = %0d", tone_samples);
     endtask
@@ -192,7 +207,7 @@ module model_bench;
         if (!$value$plusargs("codes=%s", codes_file)) fail("no +codes");
         if (!$value$plusargs("calibration=%s", calibration_file)) fail("no +calibration");
 
-        analog.load(parameters, seed, noise != 0);
+        analog.load(parameters, 64'(seed), noise != 0);
         analog.set_period(period_ns * 1.0e-9);
         half_period_ns = $rtoi(period_ns * 500.0 + 0.5) / 1000.0;
         report = $fopen(calibration_file, "w");
@@ -201,7 +216,7 @@ module model_bench;
             fail("can't write the results");
 
         repeat (3) @(negedge clk);
-        rst_n = 1'b1;
+        #0.001 rst_n = 1'b1;
         if ($value$plusargs("loads=%s", loads_file))
             load_registers(loads_file);
         if (calibrate != 0)

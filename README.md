@@ -114,7 +114,7 @@ frames to eight) and the three `sampler_check` runs 37 (sixteen conversions each
 ## Use
 
 On a fresh machine of this project's kind (IHP SG13G2 under `$PDK_ROOT`, xschem, Magic, ngspice 45 with
-d_cosim, Icarus Verilog 13 and `signoff` installed), from the repository's root:
+d_cosim, Icarus Verilog 13, Verilator 5 and `signoff` installed), from the repository's root:
 
     make selfcal       # builds the netlists, the core's layout and the sequencer, then calibrates and converts at tt
     .ci/run            # installs the Python packages, builds everything and runs `make test`
@@ -130,8 +130,9 @@ every configuration in `signoff/`, all at once, each log printed whole when its 
 the target. Every ngspice run goes through signoff, whose start-up file sets one thread (`num_threads=1`). The
 benches use fixed inputs and no random sources, mismatch runs use signoff's fixed seeds (each block run of a
 sample with a seed of its own derived from the sample's), and the model's noise draws are seeded from them. The Python packages are pytest, numpy (the
-measurements), matplotlib (the plots) and klayout (the EXTBlock step of the layout and its picture). The model
-runs in Icarus Verilog, and the flow uses OpenROAD-flow-scripts as installed under `$FLOW_HOME`.
+measurements), matplotlib (the plots) and klayout (the EXTBlock step of the layout and its picture). The model's
+bench is compiled once by Verilator (`make model`), which runs it about sixty times faster than Icarus Verilog
+with the same codes (`tests/test_model_simulators.py` holds the two to it), and the flow uses OpenROAD-flow-scripts as installed under `$FLOW_HOME`.
 
 The project needs `signoff`, the machine's sign-off command, which judges every row of the specification. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. While rows stay in `signoff/pending` the verdict
