@@ -48,7 +48,7 @@ core-picture: $(BUILD)/layout/core.gds
 # one wrapper, built once for each whole-converter bench with its tester's parameters
 COSIM_SOURCES := rtl/sequencer.sv benches/cosim/endpoint_tester.sv benches/cosim/converter_top.sv
 rtl: $(BUILD)/cosim/selfcal_top.vvp $(BUILD)/cosim/segment7_top.vvp $(BUILD)/cosim/power_top.vvp \
-     $(BUILD)/cosim/near_nyquist_top.vvp $(BUILD)/cosim/sampler_check_top.vvp
+     $(BUILD)/cosim/near_nyquist_top.vvp
 
 $(BUILD)/cosim/selfcal_top.vvp: $(COSIM_SOURCES)
 	@mkdir -p $(BUILD)/cosim
@@ -56,15 +56,11 @@ $(BUILD)/cosim/selfcal_top.vvp: $(COSIM_SOURCES)
 
 $(BUILD)/cosim/segment7_top.vvp: $(COSIM_SOURCES) Makefile
 	@mkdir -p $(BUILD)/cosim
-	iverilog -g2012 -Pconverter_top.CALIBRATE=0 -Pconverter_top.CONVERSIONS=5 -Pconverter_top.CODES='"codes.hex"' -o $@ $(COSIM_SOURCES)
+	iverilog -g2012 -Pconverter_top.CALIBRATE=0 -Pconverter_top.CONVERSIONS=20 -Pconverter_top.CODES='"codes.hex"' -o $@ $(COSIM_SOURCES)
 
 $(BUILD)/cosim/power_top.vvp: $(COSIM_SOURCES)
 	@mkdir -p $(BUILD)/cosim
 	iverilog -g2012 -Pconverter_top.CALIBRATE=0 -Pconverter_top.CONVERSIONS=8 -o $@ $(COSIM_SOURCES)
-
-$(BUILD)/cosim/sampler_check_top.vvp: $(COSIM_SOURCES) Makefile
-	@mkdir -p $(BUILD)/cosim
-	iverilog -g2012 -Pconverter_top.CALIBRATE=0 -Pconverter_top.CONVERSIONS=16 -o $@ $(COSIM_SOURCES)
 
 $(BUILD)/cosim/near_nyquist_top.vvp: $(COSIM_SOURCES) Makefile
 	@mkdir -p $(BUILD)/cosim

@@ -491,6 +491,13 @@ accepted point. The points gather at the clock edges: a 1 µs window at tt had a
 sixteenth of each clock, where the sequencer's controls switch, and 60 in the sixteenth after the rising edge,
 where the comparator regenerates, against one a nanosecond in between.
 
+Two block runs were tried at larger maximum steps on 2026-12-21, on the decks that ``signoff sim`` writes (no
+mismatch), for CI's sake. ``benches/model/sampler_conversion.sp`` at tt took 66 s at its 1 ns step, 60 s at
+2 ns, and 91 to 107 s with trtol=1 at 1, 2 or 4 ns (122 s at 0.25 ns): the points gather at the edges, and a
+larger step costs more Newton iterations a point, so the step stays. ``sampler_track`` takes its default step of
+0.1 ns: at 0.5 ns it ran in 29 s where it took 84 s at tt, but its least headroom at ss_cold read 41.9 mV where
+0.1 ns reads 38.0 mV, since the larger step misses part of each spike, so it keeps 0.1 ns.
+
 The model's sampler at the fine sample
 --------------------------------------
 
@@ -529,7 +536,9 @@ d_cosim and reads the coarse top plates as follow falls, against k (dac(c) + 0.0
 run. Every conversion resolved the code of its block-run frame. The difference grows towards both ends of the
 range with opposite signs (+0.028 LSB at -725 mV, -0.029 LSB at +775 mV at tt), which is the gain error of the
 block run's 2 ns maximum step. With mismatch the largest sampling error of a sample was 0.22 LSB (tt and
-ff_hot, ten samples each), set by the coarse capacitors.
+ff_hot, ten samples each), set by the coarse capacitors. The check has since grown to fifteen inputs (design
+review DR20), and it now runs in ``segment7``'s converter run, after that bench's four inputs, so that the
+block runs and the converter's start-up serve both (see "CI cost").
 
 The sampler's track and hold
 ----------------------------

@@ -362,8 +362,8 @@ closest to the fine array's nominal gain of 4.
 The model's sampler is read at the fine sample after each code's own trial path (``doc/corners.rst``). Its
 largest sampling error is 0.032 to 0.065 LSB at the three corners with no mismatch (``segment7``'s block runs).
 The whole converter on transistors puts its coarse top plates within 0.022 LSB of the model's 0.2 ns before the
-fine sample, at and between the block run's points (``sampler_check``, limit 0.03 LSB). A model without the
-sampling error reads 0.035 to 0.060 LSB there and fails the row at every corner.
+fine sample, at and between the block run's points (the sampler check in ``segment7``'s converter run, limit
+0.03 LSB). A model without the sampling error reads 0.035 to 0.057 LSB there and fails the row at every corner.
 
 Dynamic performance
 -------------------

@@ -176,7 +176,7 @@ that is not built yet (the drawing of the sampler and the fine array) and is lis
      - The model's sampler comes from ``benches/model/sampler_conversion.sp``: every coarse code converted
        through its own trial path at two inputs 25 mV either side of its centred level, read at the fine
        sample, at each clock rate. The model interpolates each code's error over the input.
-     - Row ``sampler_conversion_error`` (``sampler_check``): the whole converter on transistors converts both
+     - Row ``sampler_conversion_error`` (``segment7``, after its own four inputs): the whole converter on transistors converts both
        inputs of codes 0, 8 and 15, and its coarse top plates at the fine sample are held within 0.1 LSB of
        the model's sampler at every corner; since DR20, 0.03 LSB at and between the block run's points. ``model_linearity`` after the change.
    * - DR14
@@ -249,9 +249,10 @@ that is not built yet (the drawing of the sampler and the fine array) and is lis
      - Each checked code is converted at the two points, their midpoint and 15 mV outside each, after a
        warm-up conversion, and read 0.2 ns before the fine-sample edge as the block run is. The block run's
        step is 1 ns. The limit is 0.03 LSB, below the error that the model adds at every corner.
-     - Row ``sampler_conversion_error``: 0.013, 0.022 and 0.018 LSB at tt, ss_cold and ff_hot, where a model
-       without the error reads 0.041, 0.060 and 0.035 LSB. ``tests/test_sampler_check.py`` on the recorded
-       runs.
+     - Row ``sampler_conversion_error`` (now in ``segment7``'s converter run, after its four inputs): 0.015,
+       0.022 and 0.018 LSB at tt, ss_cold and ff_hot, where a model without the error reads 0.041, 0.057 and
+       0.035 LSB (``signoff sim`` of ``segment7`` at each corner, 2026-12-22). ``tests/test_sampler_check.py``
+       on the recorded runs.
    * - C1
      - The sampling switches are NMOS with one bootstrapped gate per side in place of transmission gates, to
        meet the plan's HD3 at ss_cold (DR7, DR14). Cases read through: the first frame after a DC start
@@ -261,7 +262,7 @@ that is not built yet (the drawing of the sampler and the fine array) and is lis
      - minor
      - The first conversion after reset is not valid, and the datasheet says so. CI's first run of the change
        found it: ``segment7`` at ss_cold converted its first input, 376.35 LSB, as coarse 7, code 497, because
-       an unboosted gate at vdd - Vt hardly conducts there. ``segment7`` and ``sampler_check`` now convert a
+       an unboosted gate at vdd - Vt hardly conducts there. ``segment7`` (whose run now holds the sampler check) converts a
        warm-up first and do not judge it, and every other bench calibrates or holds before its measured
        frames, except ``coarse_levels``, whose first frame at code 0 reads in line with the other levels. A
        converter left tracking for long keeps its boosted gates floating, and their leakage is listed as not

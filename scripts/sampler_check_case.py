@@ -1,4 +1,4 @@
-"""Gathers the records of sampler_check runs at tt, ss_cold and ff_hot into tests/cases/sampler_check.json."""
+"""Gathers the sampler check records of segment7 runs at tt, ss_cold and ff_hot into tests/cases/sampler_check.json."""
 
 import argparse
 import json
@@ -9,12 +9,12 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
 def gather(folders):
-    """{corner: record} from one signoff output folder per corner, each holding spec/sampler_check/CORNER."""
+    """{corner: record} from one signoff output folder per corner, each holding spec/segment7/CORNER."""
     cases = {}
     for corner, folder in zip(CORNERS, folders):
-        path = Path(folder) / "spec" / "sampler_check" / corner / "sampler_check.json"
+        path = Path(folder) / "spec" / "segment7" / corner / "sampler_check.json"
         if not path.is_file():
-            raise SystemExit(f"no sampler_check record at {path}")
+            raise SystemExit(f"no sampler check record at {path}")
         record = json.loads(path.read_text())
         if record.get("corner") != corner:
             raise SystemExit(f"{path} is a record of {record.get('corner')!r}, not {corner}")

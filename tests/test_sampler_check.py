@@ -1,4 +1,5 @@
-"""The transistor check of the model's sampler: its inputs, its figures, and recorded runs against its row."""
+"""The transistor check of the model's sampler, which segment7 converts after its own inputs: its inputs, the
+converter run's input source and sample times, its figures, and recorded runs against its row."""
 
 import importlib.util
 import json
@@ -12,10 +13,12 @@ from hawsegsar.calibration import dac_level
 from hawsegsar.measure import LSB_VOLTS, MeasurementError
 from hawsegsar.sampler_conversion import SamplerConversion
 
+import hawsegsar.sampler_check as bench
+
 ROOT = Path(__file__).resolve().parents[1]
-spec = importlib.util.spec_from_file_location("sampler_check", ROOT / "benches" / "sampler_check.py")
-bench = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(bench)
+spec = importlib.util.spec_from_file_location("segment7", ROOT / "benches" / "segment7.py")
+segment7 = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(segment7)
 
 K = 0.83
 # e(c, v) in LSB at the two points of each code
@@ -64,14 +67,60 @@ def test_code_without_two_points_fails():
 
 def test_inputs_follow_the_select_and_wrap():
     levels = [100.0 + number for number in range(15)]
-    line = bench.input_line(levels)
+    line = segment7.input_line(levels)
     assert "v(input_code) < 9.5 ? 100.000000 :" in line
     assert "v(input_code) < 15.5 ? 106.000000 :" not in line and line.endswith(": 106.000000) - 512)")
     assert "v(input_code) < 0.5 ? 107.000000 :" in line
     assert "v(input_code) < 5.5 ? 112.000000 :" in line
     assert "v(input_code) < 8.5 ? 512.000000 :" in line
     with pytest.raises(MeasurementError):
-        bench.input_line([512.0] * 17)
+        segment7.input_line([512.0] * 17)
+
+
+def test_inputs_past_sixteen_take_over_at_the_wrap_time():
+    levels = [100.0 + number for number in range(20)]
+    line = segment7.input_line(levels, wrap_time=9.5e-6)
+    first, second = line.split("time < 9.5e-06 ? (")[1].split(") : (")
+    # the 17th input takes select 9 after the wrap, the 20th select 12; select 13 keeps its default
+    assert "v(input_code) < 9.5 ? 100.000000 :" in first
+    assert "v(input_code) < 9.5 ? 116.000000 :" in second
+    assert "v(input_code) < 12.5 ? 119.000000 :" in second
+    assert "v(input_code) < 13.5 ? 512.000000 :" in second
+    with pytest.raises(MeasurementError):
+        segment7.input_line([512.0] * 33, wrap_time=9.5e-6)
+
+
+def held_readings(times, levels, follow_shift=None):
+    readings = {}
+    for number, (time, level) in enumerate(zip(times, levels)):
+        readings[f"track_fall_{number}"] = time
+        readings[f"sampled_{number}"] = (level - 512) * LSB_VOLTS
+        readings[f"follow_{number}"] = time + 5 * segment7.PERIOD + (follow_shift or {}).get(number, 0.0)
+    return readings
+
+
+def test_samples_held_to_their_times_and_levels():
+    times = segment7.sample_times(17, 3)
+    # the first sample on the edge 9 clocks after the 17 words of the codes file, then a frame of 16 clocks apart
+    assert times[0] == pytest.approx(26 * segment7.PERIOD)
+    assert times[2] - times[1] == pytest.approx(16 * segment7.PERIOD)
+    levels = [376.35, 377.2, 100.0]
+    segment7.held_to_their_times(held_readings(times, levels), levels, times)
+
+
+@pytest.mark.parametrize("fault", ["late", "level", "swapped", "follow"])
+def test_samples_off_their_times_or_levels_fail(fault):
+    times = segment7.sample_times(17, 3)
+    levels = [376.35, 377.2, 100.0]
+    readings = held_readings(times, levels, {0: 20 * segment7.PERIOD} if fault == "follow" else None)
+    if fault == "late":
+        readings["track_fall_2"] += 2 * segment7.PERIOD
+    elif fault == "level":
+        readings["sampled_1"] += 0.01 * LSB_VOLTS
+    elif fault == "swapped":
+        readings["sampled_1"], readings["sampled_2"] = readings["sampled_2"], readings["sampled_1"]
+    with pytest.raises(MeasurementError):
+        segment7.held_to_their_times(readings, levels, times)
 
 
 # figures, known answers

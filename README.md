@@ -48,8 +48,8 @@ corner, so the three corners share their draws.
 | Segment-7 conversions with the model's calibration codes, after a warm-up conversion | ±1.5 LSB | 1 LSB | 0 LSB | 0 LSB | `segment7` |
 | Model against the extracted core, amplifier output at the fine sample | ≤ 2 mV | 0.067 mV | 0.274 mV | 0.025 mV | `amp_agreement` (core) |
 | Extracted core's amplifier output at the fine sample against its settled value, fine array as load, largest over ±60 mV | 0.2 mV budget | 0.069 mV | **0.422 mV** | 0.036 mV | `amp_agreement` (core) |
-| Whole converter against the model's sampler, coarse top plates 0.2 ns before the fine sample, 15 inputs at and between the block run's points of codes 0, 8 and 15 | ≤ 0.03 LSB | 0.013 LSB | 0.022 LSB | 0.018 LSB | `sampler_check` |
-| The same against a model without the sampling error, which the row must reject | | 0.041 LSB | 0.060 LSB | 0.035 LSB | `sampler_check` |
+| Whole converter against the model's sampler, coarse top plates 0.2 ns before the fine sample, 15 inputs at and between the block run's points of codes 0, 8 and 15 | ≤ 0.03 LSB | 0.015 LSB | 0.022 LSB | 0.018 LSB | `segment7` |
+| The same against a model without the sampling error, which the row must reject | | 0.041 LSB | 0.057 LSB | 0.035 LSB | `segment7` |
 | Sampler's track and hold, -1 dBFS at 952 kHz: HD2 | ≤ -72 dBc | -128.2 dBc | -113.8 dBc | -129.9 dBc | `model_tone` |
 | The same: HD3 | ≤ -72 dBc | -107.7 dBc | -102.2 dBc | -109.5 dBc | `model_tone` |
 | The same: SFDR | ≥ 72 dBc | 101.4 dBc | 97.9 dBc | 103.8 dBc | `model_tone` |
