@@ -262,8 +262,8 @@ that is not built yet (the drawing of the sampler and the fine array) and is lis
      - minor
      - The first conversion after reset is not valid, and the datasheet says so. CI's first run of the change
        found it: ``segment7`` at ss_cold converted its first input, 376.35 LSB, as coarse 7, code 497, because
-       an unboosted gate at vdd - Vt hardly conducts there. ``segment7`` (whose run now holds the sampler check) converts a
-       warm-up first and do not judge it, and every other bench calibrates or holds before its measured
+       an unboosted gate at vdd - Vt hardly conducts there. ``segment7``, whose run now holds the sampler
+       check, converts a warm-up first and does not judge it, and every other bench calibrates or holds before its measured
        frames, except ``coarse_levels``, whose first frame at code 0 reads in line with the other levels. A
        converter left tracking for long keeps its boosted gates floating, and their leakage is listed as not
        yet simulated. The edge stress joins the pending
