@@ -585,15 +585,25 @@ the model's SFDR there follows it (70.5 dB against the stretch row's 66 dB).
 CI cost
 -------
 
-``.ci/run`` on a clean clone of revision 475f974 with ``shared/`` beside it, CI=true and HOME empty, on the
-8-core machine (2026-12-21): exit 0, 2603 s of wall time and 16649 s of CPU (277 minutes) by
-``/usr/bin/time``. Both configurations run at once, so the core's (``SIGNOFF PASS``) hides inside the
-converter's spec stage (2040 s), which the planted faults follow (553 s). A run of the revision before it,
-776b7b2, took 2636 s and 285 minutes and failed ``segment7`` and one ``model_linearity`` sample (see the design
-notes); every other figure of the two runs is the same. The minutes below are the spans of each run folder's
-file times in the 475f974 run (``scripts/ci_cost.py``), summed over a bench's corners and samples. Each run is
-one single-threaded process and eight ran at a time, so a span is close to that run's CPU time on the loaded
-machine; the flow uses two threads, so its span is less than its CPU time.
+``.ci/run`` on a clean clone with ``shared/`` beside it, CI=true and HOME empty, on the 8-core machine
+(2026-12-22), timed by ``/usr/bin/time``:
+
+- revision 5feffb9: exit 0, 1871 s of wall time and 13542 s of CPU (226 minutes). The spec stage took 1807 s
+  and the planted faults 40 s after it.
+- revision 6edc5a4, which only puts the two selfcal rows of ``signoff/hawsegsar.toml`` first among its own
+  rows: exit 0, 1981 s and 15363 s (256 minutes); spec stage 1915 s, faults 46 s.
+
+Every figure of the two runs is the same. Both configurations run at once, so the core's (``SIGNOFF PASS``)
+hides inside the converter's spec stage. signoff starts the runs in the order of the rows, the locked rows
+first: in the first run the three selfcal runs of the project's own rows started 1320 s in, and for the last
+190 s they ran alone; in the second they started at 1180 s, among the short runs, and the stage ended 108 s
+later all the same. The machine's own speed moves more than that: the sampler's block run
+(``benches/model/sampler_conversion.sp`` at tt, alone) took 66 s at 23:30 and 90 s at 01:50 the same night,
+and 75 to 83 s each with four or eight copies at once, so the two runs differ by the machine, not by the order.
+
+The minutes below are the spans of each run folder's file times in the 5feffb9 run (``scripts/ci_cost.py``),
+summed over a bench's corners and samples. Each run is one single-threaded process and eight ran at a time, so
+a span is close to that run's CPU time; the flow uses two threads, so its span is less than its CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -601,56 +611,93 @@ machine; the flow uses two threads, so its span is less than its CPU time.
    * - Bench
      - Runs
      - Minutes
+     - Before (475f974)
    * - ``model_linearity``
      - 30
+     - 65.1
      - 83.0
    * - ``selfcal``
      - 6
+     - 54.5
      - 58.6
-   * - ``sampler_check``
+   * - ``segment7``, with the sampler check's fifteen inputs
      - 3
-     - 37.1
-   * - ``segment7``
-     - 3
-     - 23.0
+     - 50.9
+     - 23.0, and 37.1 for ``sampler_check``
    * - ``model_tone``
      - 3
+     - 13.2
      - 14.7
-   * - ``coarse_levels``
-     - 30
-     - 14.2
    * - ``core_offsets``
      - 90
+     - 11.3
      - 10.2
+   * - ``coarse_levels``
+     - 30
+     - 9.7
+     - 14.2
    * - ``sampler_track``
      - 4
+     - 7.0
      - 8.5
-   * - ``amp_agreement`` (core)
-     - 3
-     - 5.9
    * - ``power``
      - 1
+     - 3.2
      - 3.0
    * - ``flow``
      - 1
+     - 3.1
      - 2.9
    * - ``fine_dac_order``, ``fine_dac_steps``, ``fine_steps``, ``comparator_decide``, ``sampler_ron``,
        ``amp_curve``, ``amp_step`` and ``sequencer``
      - 29
+     - 5.1
      - 7.5
    * - Every bench of the spec stage
      -
+     - 223.6
      - 268.6
 
-Against the previous revision's run (8e3c758, 2472 s and 265 minutes) the selfcal runs grew from 45 to 59
-minutes, because selfcal now calibrates eight segments' trims where it calibrated four, and ``sampler_check``
-from 20 to 37 minutes, because it converts sixteen inputs where it converted six. ``model_linearity`` fell from
-95 to 83 minutes although its sampler run now steps 1 ns, where it stepped 2 ns, and its worst figures take
-dense scans. The planted faults take 553 s after the spec stage, most of it ``model_tone`` at three corners
-for ``fine_bit3_undersized``. What is left over 30 minutes and 200 minutes is listed in ``signoff/pending``.
+What changed, against the run of 475f974 (2603 s, 277 minutes, spec stage 2040 s, faults 553 s):
 
-Figures that moved in this revision
------------------------------------
+- The model's bench runs in Verilator, compiled once by ``make model``, where each run folder compiled it in
+  Icarus: a calibration and 14279 levels take 0.23 s where they took 13.9 s, with the same codes (design
+  notes). ``model_linearity`` at ss_cold with no mismatch, directed cases and all, took 103 s where it took 147 s
+  (``signoff sim``, alone).
+- ``segment7`` converts the sampler check's fifteen inputs after its own four in one converter run, with the
+  sampler's block run that its model already takes, where ``sampler_check`` ran that block run again, started
+  its own converter and converted its own warm-up: 14.7 minutes became 12.5 at tt, alone.
+- The planted fault ``fine_bit3_undersized`` is caught by ``fine_step_matching`` (ten ``fine_steps`` runs at
+  tt, bit3's step error -3.8 LSB against 0.5) where ``sndr_model`` ran ``model_tone`` at three corners, two at
+  a time: the faults took 40 s where they took 553 s. ``tests/test_model_fine_array.py`` shows on the model
+  that a fine step in the parameter file reaches the codes (bit3 at bit2's weight loses 23 of 62 codes of one
+  coarse code), so that the same fault in the block run still reaches the model's rows.
+- Tried and not kept: larger maximum steps for the sampler's block run and for ``sampler_track`` (the
+  convergence section above).
+
+Where the rest goes: in the 5feffb9 run the locked rows' runs alone took 167 minutes (selfcal at three
+corners 31, ``segment7`` 51 with the sampler check, ``model_linearity`` 65, ``model_tone`` 13, ``power``,
+``flow`` and ``sequencer`` 6), and the rows of the design review (selfcal at ff, 1.08 V and with mismatch, the
+sampler check, the mismatch rows and the block rows) the other 57. Two thirds of each ``model_linearity``
+sample is the sampler's block run (98 s of 148 s at ss_cold in the 5feffb9 run), which converts every coarse
+code at two inputs, one frame each, as the model needs (design review DR13). Each whole-converter conversion
+takes about 40 s in CI. So the 200 minutes that CI aims at would need the design review's own rows cut by two
+thirds, or faster transistor runs, which the step studies did not find; the wall time sits at the 30 minutes
+and moves with the machine. Both stay listed in ``signoff/pending``.
+
+Figures that moved with the merged sampler check
+------------------------------------------------
+
+In the CI runs of 5feffb9 and 6edc5a4 every figure is that of 475f974 but the sampler check's, whose inputs
+now follow ``segment7``'s four in the same converter run, with the model's trims loaded: against the model
+0.015 / 0.022 / 0.018 LSB at tt / ss_cold / ff_hot (0.013 / 0.022 / 0.018 before), and against a model
+without the sampling error 0.041 / 0.057 / 0.035 LSB (0.041 / 0.060 / 0.035), so the row still rejects that
+model at every corner. The converter has converted five inputs before the check's first, where it had
+converted one. ``tests/cases/sampler_check.json`` holds these runs (``signoff sim`` of ``segment7`` at the
+three corners, 2026-12-22).
+
+Figures that moved with the bootstrapped sampling switches
+----------------------------------------------------------
 
 The sampling switches are bootstrapped NMOS, the fine array's block run clocks the comparator, selfcal
 calibrates eight segments' trims, the sampler run steps 1 ns and the worst INL and DNL are resolved to 1/32 LSB.

@@ -105,11 +105,12 @@ ss_cold, the coarse MSB step's sigma over the fixed draws, the bootstrap devices
 drawn, the bootstraps' droop in a long idle, and CI's time. The first conversion after reset is not valid,
 because the sampling switches' bootstraps charge in the first hold.
 
-A whole CI run (`.ci/run` on a clean clone of revision 475f974: build, tests and `signoff run` on both
-configurations at once) took 2603 s of wall time and 277 CPU minutes on 8 cores, against the 30 minutes
-and 200 CPU minutes that CI aims at, and is listed. `doc/corners.rst` has each bench's minutes: the 30 samples
-of `model_linearity` take 83 minutes, the six `selfcal` runs 59 (their calibration grew from four
-frames to eight) and the three `sampler_check` runs 37 (sixteen conversions each, where there were six).
+A whole CI run (`.ci/run` on a clean clone: build, tests and `signoff run` on both configurations at once)
+took 1871 s of wall time and 226 CPU minutes on 8 cores for revision 5feffb9, and 1981 s and 256 minutes for
+6edc5a4 on the same machine a little later, against the 30 minutes and 200 CPU minutes that CI aims at, and
+is listed. `doc/corners.rst` has each bench's minutes and where they go: the 30 samples of `model_linearity`
+take 65 minutes, two thirds of it the sampler's block run, the six `selfcal` runs 55 and the three `segment7`
+runs, which convert the sampler check's inputs too, 51.
 
 ## Use
 
