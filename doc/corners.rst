@@ -681,9 +681,14 @@ corners 31, ``segment7`` 51 with the sampler check, ``model_linearity`` 65, ``mo
 sampler check, the mismatch rows and the block rows) the other 57. Two thirds of each ``model_linearity``
 sample is the sampler's block run (98 s of 148 s at ss_cold in the 5feffb9 run), which converts every coarse
 code at two inputs, one frame each, as the model needs (design review DR13). Each whole-converter conversion
-takes about 40 s in CI. So the 200 minutes that CI aims at would need the design review's own rows cut by two
-thirds, or faster transistor runs, which the step studies did not find; the wall time sits at the 30 minutes
-and moves with the machine. Both stay listed in ``signoff/pending``.
+takes about 40 s in CI. Splitting the sampler's error into a part that MIM mismatch sets, from a short static
+run of each sample, and a part that it does not, from the corner's run without mismatch, would save most of
+that block run, but only if the samples shared the corner's run: signoff runs each sample as a command of its
+own in its own folder, and a sample that ran the corner's run itself would pay for it again. Fewer parasitic
+nodes would not pay either: factoring the matrix is 5 % of the sampler's block run and 8 % of a whole-converter
+run, and loading the transistors' equations the rest. So the 200 minutes that CI aims at would need the design
+review's own rows cut by two thirds, or faster transistor runs, which the step studies did not find; the wall
+time sits at the 30 minutes and moves with the machine. Both stay listed in ``signoff/pending``.
 
 Figures that moved with the merged sampler check
 ------------------------------------------------
