@@ -3,7 +3,7 @@ XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := sampler residue_amp fine_dac comparator
 BUILD := build
 
-.PHONY: all cells rtl model layout core-picture test signoff clean selfcal crossings near-nyquist model-plots flow long-sweep
+.PHONY: all cells rtl model layout core-picture test signoff clean selfcal crossings near-nyquist model-plots flow long-sweep linearity-draws
 all: cells rtl model layout
 
 cells: $(CELLS:%=$(BUILD)/cells/%.spice) $(BUILD)/cells/core.spice
@@ -99,6 +99,14 @@ near-nyquist: all
 
 model-plots: all
 	python3 scripts/plot_model.py
+
+# Outside CI: model_linearity over LINEARITY_DRAWS capacitor draws at tt and ff_hot, directed cases included, and
+# the distributions of INL and DNL; a sample whose run failed leaves no figures, and the summary then fails
+LINEARITY_DRAWS ?= 100
+linearity-draws: all
+	-signoff sim signoff/hawsegsar.toml model_linearity --corner tt,ff_hot --samples $(LINEARITY_DRAWS) \
+	    --out $(BUILD)/linearity_draws >$(BUILD)/linearity_draws.log 2>&1
+	python3 scripts/linearity_draws.py $(BUILD)/linearity_draws | tee $(BUILD)/linearity_draws.txt
 
 # The long sweep, outside CI: full calibration, then every segment of coarse codes 2, 8 and 13 (about an hour)
 SWEEP_SOURCES := rtl/sequencer.sv benches/cosim/sweep_tester.sv benches/cosim/sweep_top.sv

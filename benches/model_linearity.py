@@ -33,7 +33,6 @@ def scan_levels(dense=DENSE_STEP, sparse=SPARSE_STEP, span=SPAN):
 
 
 DIRECTED = Path(__file__).resolve().parents[1] / "tests" / "cases" / "directed_offsets.json"
-DIRECTED_CORNERS = ("ss_cold", "ff_hot")
 
 
 def figures_of(levels, codes):
@@ -125,15 +124,14 @@ def main():
     print(f"segment_gain_before_lsb = {max(abs(code) for code in after.calibration.slopes) / 8:.3f}")
     print(f"segment_offset_after_lsb = {start_error:.4f}")
     print(f"segment_gain_after_lsb = {gain_error:.4f}")
-    if setting.corner in DIRECTED_CORNERS:
-        directed = directed_cases(image, setting, figures, seed)
-        print(f"directed_inl_lsb = {max(abs(found.inl_max_lsb) for _, found, _, _ in directed):.4f}")
-        print(f"directed_dnl_min_lsb = {min(found.dnl_min_lsb for _, found, _, _ in directed):.4f}")
-        print(f"directed_rail = {max(calibration.rail for _, _, calibration, _ in directed)}")
-        print(f"directed_coarse_missing_codes = {sum(len(missing) for _, _, _, missing in directed)}")
-        for name, found, calibration, missing in directed:
-            print(f"directed case {name}: INL {found.inl_max_lsb:+.3f} LSB, DNL {found.dnl_min_lsb:+.3f} LSB, "
-                  f"offset codes {calibration.offsets}, rail {calibration.rail}, missing codes {found.missing_codes}")
+    directed = directed_cases(image, setting, figures, seed)
+    print(f"directed_inl_lsb = {max(abs(found.inl_max_lsb) for _, found, _, _ in directed):.4f}")
+    print(f"directed_dnl_min_lsb = {min(found.dnl_min_lsb for _, found, _, _ in directed):.4f}")
+    print(f"directed_rail = {max(calibration.rail for _, _, calibration, _ in directed)}")
+    print(f"directed_coarse_missing_codes = {sum(len(missing) for _, _, _, missing in directed)}")
+    for name, found, calibration, missing in directed:
+        print(f"directed case {name}: INL {found.inl_max_lsb:+.3f} LSB, DNL {found.dnl_min_lsb:+.3f} LSB, "
+              f"offset codes {calibration.offsets}, rail {calibration.rail}, missing codes {found.missing_codes}")
     print(f"conversions = {len(levels) + len(coarse_levels) + sum(scans)}")
     print(f"INL and DNL after calibration sampled every {RESOLVED_STEP:g} LSB at the transitions that set their "
           f"worst figures ({len(scans)} dense scans, {sum(scans)} levels); the directed cases likewise; the "

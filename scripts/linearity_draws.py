@@ -1,0 +1,176 @@
+"""The distributions of INL and DNL over the capacitor draws of a model_linearity run: mean, sigma and worst of each
+corner, where each sample's worst falls and why, and how many samples hold the limits and a fifth inside them.
+
+    python3 scripts/linearity_draws.py OUT     (OUT: the --out folder of signoff sim ... model_linearity --samples N)
+"""
+
+import argparse
+import math
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+# the specification's limits, and the same with a fifth of each to spare
+LIMITS = {"limit": (1.0, -0.9), "a fifth inside": (0.8, -0.72)}
+COARSE_CODES = 64
+SEGMENT_CODES = 8
+MSB = 512
+
+_FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+_FOLDER = re.compile(r"^(\w+)_sample_(\d+)$")
+
+
+class DrawError(Exception):
+    """A sample's output is missing or can't be read."""
+
+
+@dataclass(frozen=True)
+class Draw:
+    corner: str
+    sample: int
+    inl: float            # INL of largest magnitude, with its sign
+    inl_code: int         # the transition where it falls
+    dnl: float            # most negative DNL
+    dnl_code: int         # the code whose width it is
+    directed_inl: float   # largest INL magnitude of the directed cases, or nan where none ran
+    directed_dnl: float   # most negative DNL of the directed cases, or nan
+
+
+def transition_cause(code):
+    """What sets transition T[code] (between codes code - 1 and code)."""
+    if code == MSB:
+        return "MSB step"
+    if code % COARSE_CODES == 0:
+        return "another coarse level"
+    if code % SEGMENT_CODES == 0:
+        return "segment boundary"
+    return "inside a segment"
+
+
+def width_cause(code):
+    """What sets the width of code, between its two transitions: the rarer of the two's causes."""
+    order = ("MSB step", "another coarse level", "segment boundary", "inside a segment")
+    return min(transition_cause(code), transition_cause(code + 1), key=order.index)
+
+
+def read_linearity(path):
+    """(code, inl, dnl) rows of a linearity.dat, codes 1 to 1022 in order."""
+    rows = []
+    try:
+        for line in Path(path).read_text().splitlines():
+            code, inl, dnl = line.split()
+            rows.append((int(code), float(inl), float(dnl)))
+    except (OSError, ValueError) as error:
+        raise DrawError(f"{path}: {error}") from None
+    if [code for code, _, _ in rows] != list(range(1, 1023)):
+        raise DrawError(f"{path} does not hold codes 1 to 1022 in order")
+    if not all(math.isfinite(value) for _, inl, dnl in rows for value in (inl, dnl)):
+        raise DrawError(f"{path} holds a value that is not finite")
+    return rows
+
+
+def read_draw(folder):
+    """One sample's figures from its run folder."""
+    folder = Path(folder)
+    named = _FOLDER.match(folder.name)
+    if not named:
+        raise DrawError(f"{folder} is not a sample's folder")
+    try:
+        figures = dict(_FIGURE.findall((folder / "command.log").read_text()))
+    except OSError as error:
+        raise DrawError(f"{folder}: {error}") from None
+    if "inl_lsb" not in figures or "dnl_min_lsb" not in figures:
+        raise DrawError(f"{folder}/command.log gives no INL or DNL: the sample's run failed")
+    rows = read_linearity(folder / "linearity.dat")
+    code, inl, _ = max(rows, key=lambda row: abs(row[1]))
+    low_code, _, dnl = min(rows, key=lambda row: row[2])
+    try:
+        printed = float(figures["inl_lsb"]), float(figures["dnl_min_lsb"])
+        directed = [float(figures.get(name, "nan")) for name in ("directed_inl_lsb", "directed_dnl_min_lsb")]
+    except ValueError as error:
+        raise DrawError(f"{folder}/command.log: {error}") from None
+    if abs(printed[0] - abs(inl)) > 1e-3 or abs(printed[1] - dnl) > 1e-3:
+        raise DrawError(f"{folder}: linearity.dat and command.log disagree")
+    return Draw(named.group(1), int(named.group(2)), inl, code, dnl, low_code, *directed)
+
+
+def read_draws(out):
+    folders = sorted(Path(out).glob("spec/model_linearity/*_sample_*"))
+    if not folders:
+        raise DrawError(f"{out} holds no model_linearity sample")
+    return [read_draw(folder) for folder in folders]
+
+
+def statistics(values):
+    """(mean, sigma) with the sample's sigma (n - 1)."""
+    if len(values) < 2:
+        raise DrawError("a distribution needs two samples or more")
+    mean = sum(values) / len(values)
+    return mean, math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+
+
+def summary(draws):
+    """{corner: {...}} of the distributions."""
+    found = {}
+    for corner in sorted({draw.corner for draw in draws}):
+        mine = [draw for draw in draws if draw.corner == corner]
+        inl = [abs(draw.inl) for draw in mine]
+        dnl = [draw.dnl for draw in mine]
+        worst_inl = max(mine, key=lambda draw: abs(draw.inl))
+        worst_dnl = min(mine, key=lambda draw: draw.dnl)
+        causes = {"INL": {}, "DNL": {}}
+        for draw in mine:
+            for kind, cause in (("INL", transition_cause(draw.inl_code)), ("DNL", width_cause(draw.dnl_code))):
+                causes[kind][cause] = causes[kind].get(cause, 0) + 1
+        directed = [draw for draw in mine if math.isfinite(draw.directed_inl)]
+        found[corner] = {
+            "samples": len(mine),
+            "inl": (*statistics(inl), worst_inl),
+            "dnl": (*statistics(dnl), worst_dnl),
+            "inside": {name: sum(1 for draw in mine if abs(draw.inl) <= inl_limit and draw.dnl >= dnl_limit)
+                       for name, (inl_limit, dnl_limit) in LIMITS.items()},
+            "causes": causes,
+            "directed": (max((draw.directed_inl for draw in directed), default=math.nan),
+                         min((draw.directed_dnl for draw in directed), default=math.nan), len(directed)),
+        }
+    return found
+
+
+def report(found):
+    lines = []
+    for corner, one in found.items():
+        inl_mean, inl_sigma, inl_worst = one["inl"]
+        dnl_mean, dnl_sigma, dnl_worst = one["dnl"]
+        lines += [
+            f"{corner}, {one['samples']} samples",
+            f"  INL magnitude: mean {inl_mean:.3f}, sigma {inl_sigma:.3f}, worst {inl_worst.inl:+.3f} LSB "
+            f"(sample {inl_worst.sample}, T[{inl_worst.inl_code}], {transition_cause(inl_worst.inl_code)})",
+            f"  DNL most negative: mean {dnl_mean:.3f}, sigma {dnl_sigma:.3f}, worst {dnl_worst.dnl:+.3f} LSB "
+            f"(sample {dnl_worst.sample}, code {dnl_worst.dnl_code}, {width_cause(dnl_worst.dnl_code)})",
+        ]
+        for name, (inl_limit, dnl_limit) in LIMITS.items():
+            lines.append(f"  inside +-{inl_limit} / {dnl_limit} LSB: {one['inside'][name]} of {one['samples']}")
+        for kind in ("INL", "DNL"):
+            lines.append(f"  where each sample's worst {kind} falls: " + ", ".join(
+                f"{cause} {count}" for cause, count in sorted(one["causes"][kind].items(), key=lambda item: -item[1])))
+        directed_inl, directed_dnl, count = one["directed"]
+        lines.append(f"  directed cases in {count} samples: INL {directed_inl:.3f}, DNL {directed_dnl:+.3f} LSB"
+                     if count else "  no directed cases")
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("out", help="the --out folder of the signoff sim run")
+    arguments = parser.parse_args()
+    try:
+        print(report(summary(read_draws(arguments.out))))
+    except DrawError as error:
+        print(f"linearity_draws: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -124,6 +124,7 @@ d_cosim, Icarus Verilog 13, Verilator 5 and `signoff` installed), from the repos
     make near-nyquist  # outside CI: a near-Nyquist tone on transistors against the model
     make flow          # the sequencer through the stock OpenROAD flow (also a CI bench)
     make model-plots   # redraws the model's INL, DNL and spectrum plots
+    make linearity-draws  # outside CI: INL and DNL over 100 capacitor draws at tt and ff_hot, and their distributions
     make core-picture  # redraws doc/figures/core_layout.png from the layout
 
 `make test` is the test command. It runs the project's own tests (`pytest tests`) and then `signoff run` on
