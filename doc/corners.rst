@@ -592,14 +592,16 @@ CI cost
   and the planted faults 40 s after it.
 - revision 6edc5a4, which only puts the two selfcal rows of ``signoff/hawsegsar.toml`` first among its own
   rows: exit 0, 1981 s and 15363 s (256 minutes); spec stage 1915 s, faults 46 s.
+- revision 74e90cf, which adds the tests of ``scripts/linearity_draws.py`` and runs ``model_linearity``'s
+  directed cases at tt too: exit 0, 1755 s and 13580 s (226 minutes); spec stage 1694 s, faults 42 s.
 
-Every figure of the two runs is the same. Both configurations run at once, so the core's (``SIGNOFF PASS``)
-hides inside the converter's spec stage. signoff starts the runs in the order of the rows, the locked rows
-first: in the first run the three selfcal runs of the project's own rows started 1320 s in, and for the last
-190 s they ran alone; in the second they started at 1180 s, among the short runs, and the stage ended 108 s
-later all the same. The machine's own speed moves more than that: the sampler's block run
-(``benches/model/sampler_conversion.sp`` at tt, alone) took 66 s at 23:30 and 90 s at 01:50 the same night,
-and 75 to 83 s each with four or eight copies at once, so the two runs differ by the machine, not by the order.
+Every figure that a row reads is the same in the three runs. Both configurations run at once, so the core's
+(``SIGNOFF PASS``) hides inside the converter's spec stage. signoff starts the runs in the order of the rows,
+the locked rows first. In the first run the three selfcal runs of the project's own rows started 1320 s in and
+ran alone for the last 190 s; in the second they started at 1180 s, among the short runs, and the stage still
+ended 108 s later; in the third they started at 1059 s and the stage ended at 1694 s. The machine's own speed
+moves more than the order does: the sampler's block run (``benches/model/sampler_conversion.sp`` at tt, alone)
+took 66 s at 23:30 and 90 s at 01:50 the same night, and 75 to 83 s each with four or eight copies at once.
 
 The minutes below are the spans of each run folder's file times in the 5feffb9 run (``scripts/ci_cost.py``),
 summed over a bench's corners and samples. Each run is one single-threaded process and eight ran at a time, so

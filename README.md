@@ -81,7 +81,7 @@ corner, so the three corners share their draws.
 | Routing DRC, antenna and unrouted nets | 0 | 0 | | | `flow` |
 
 Every model calibration in CI ended with no trim at a rail, also in the directed cases that force both
-offsets to 3 sigma at ss_cold and ff_hot. Every selfcal run calibrated the offsets of segments 0, 1, 2, 4, 6
+offsets to 3 sigma, at every corner (CI run of 74e90cf). Every selfcal run calibrated the offsets of segments 0, 1, 2, 4, 6
 and 7 and the slopes of segments 0 and 7 (offset mask 8'hd7, slope mask 8'h81), with no trim at a rail. Those
 are the segments that its inputs can meet: its two top inputs lie within the coarse decision's error budget of
 the coarse 5/6 transition, and as coarse 6 they search segments 4, 2 and 1 and convert in segment 0. The block runs at the crossings of the ranges, the long sweep on
@@ -106,9 +106,10 @@ drawn, the bootstraps' droop in a long idle, and CI's time. The first conversion
 because the sampling switches' bootstraps charge in the first hold.
 
 A whole CI run (`.ci/run` on a clean clone: build, tests and `signoff run` on both configurations at once)
-took 1871 s of wall time and 226 CPU minutes on 8 cores for revision 5feffb9, and 1981 s and 256 minutes for
-6edc5a4 on the same machine a little later, against the 30 minutes and 200 CPU minutes that CI aims at, and
-is listed. `doc/corners.rst` has each bench's minutes and where they go: the 30 samples of `model_linearity`
+took 1755 s of wall time and 226 CPU minutes on 8 cores for revision 74e90cf, 1871 s and 226 minutes for
+5feffb9 and 1981 s and 256 minutes for 6edc5a4, the same work on the same machine that night, against the 30
+minutes and 200 CPU minutes that CI aims at: the wall time is met in one run of three and the CPU time in
+none, and both are listed. `doc/corners.rst` has each bench's minutes and where they go: the 30 samples of `model_linearity`
 take 65 minutes, two thirds of it the sampler's block run, the six `selfcal` runs 55 and the three `segment7`
 runs, which convert the sampler check's inputs too, 51.
 
