@@ -23,7 +23,8 @@ comparator) from its extracted layout. Model figures come from the real-number S
 (``model/analog_model.sv``) driven by the unchanged sequencer, whose every parameter is taken from block runs
 of the same cells at the same corner and mismatch sample. Layout figures come from the drawn core. Every
 figure is from the CI run of ``signoff run`` on a clean clone of revision 475f974 (``.ci/run``, 2026-12-21),
-unless a table says otherwise; the plots are from ``make model-plots`` runs at tt with no mismatch.
+unless a table says otherwise; the CI run of 74e90cf (2026-12-22) gave every row the same figure but the
+sampler check's, which now runs in ``segment7`` (below); the plots are from ``make model-plots`` runs at tt with no mismatch.
 
 Pins
 ----

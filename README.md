@@ -26,7 +26,8 @@ capacitance. Model figures are from the real-number SystemVerilog model (`model/
 the unchanged sequencer, whose every parameter comes from block runs of the same cells at the same corner and
 mismatch sample. The bench names are those of `signoff/hawsegsar.toml`, and
 `signoff sim signoff/hawsegsar.toml BENCH --corner C` repeats a run. Every figure is from the CI run of
-`signoff run` on a clean clone (`.ci/run`) of revision 475f974. INL, DNL and offset are the worst of the ten
+`signoff run` on a clean clone (`.ci/run`) of revision 74e90cf; every row's figure there equals that of
+475f974, before it, but the sampler check's, which now runs in `segment7`. INL, DNL and offset are the worst of the ten
 fixed-seed mismatch samples that the rows run at each corner. INL and DNL after calibration are read from
 transitions sampled every 1/32 LSB wherever one could set a worst figure: the scan is dense near every segment
 boundary, and dense scans at the same trims then cover every other transition that its coarser reading leaves
