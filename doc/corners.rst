@@ -281,6 +281,59 @@ pair is now 16/0.5 µm, the latch 8/0.5 µm (NMOS) and 4/0.4 µm (PMOS), and the
 1.96 to 2.13 mV on the schematic and the figures above on the extracted core. On the extracted core the
 decision time for 1 mV at ss_cold rose from 2.69 to 3.45 ns, inside its 8 ns.
 
+INL and DNL over 100 capacitor draws
+------------------------------------
+
+``make linearity-draws`` runs ``signoff sim signoff/hawsegsar.toml model_linearity --corner tt,ff_hot
+--samples 100`` and reads the run folders with ``scripts/linearity_draws.py``. The figures are the model's,
+each sample's parameters from block runs of the schematic sampler and fine array and the extracted core with
+that sample's mismatch; samples 1 to 10 are CI's draws. The run of revision 74e90cf took 56 minutes on the
+8-core machine (2026-12-22). INL is the largest magnitude after calibration and DNL the most negative, each
+resolved to 1/32 LSB; the directed cases force the amplifier's output offset and the comparator's offset to
+3 sigma of one sign, then of the other, on each sample's draws.
+
+.. list-table:: Model, 100 capacitor draws a corner (make linearity-draws, revision 74e90cf)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ff_hot
+   * - INL: mean, sigma
+     - 0.458, 0.100 LSB
+     - 0.508, 0.110 LSB
+   * - INL: worst (sample, transition)
+     - +0.748 LSB (70, T[527])
+     - +0.855 LSB (29, T[883])
+   * - DNL: mean, sigma
+     - -0.352, 0.073 LSB
+     - -0.391, 0.061 LSB
+   * - DNL: worst (sample, code)
+     - -0.594 LSB (95, code 951)
+     - -0.563 LSB (41, code 479)
+   * - Samples inside ±1.0 LSB INL and -0.9 LSB DNL (the limits)
+     - 100
+     - 100
+   * - Samples inside ±0.8 LSB INL and -0.72 LSB DNL (a fifth to spare)
+     - 100
+     - 97 (three by their INL)
+   * - Where each sample's worst INL falls: inside a segment / segment boundary / coarse level / MSB step
+     - 91 / 8 / 1 / 0
+     - 83 / 16 / 1 / 0
+   * - Where each sample's worst DNL falls: inside a segment / segment boundary / coarse level / MSB step
+     - 47 / 43 / 4 / 6
+     - 58 / 33 / 5 / 4
+   * - Directed cases, worst over the 100 samples: INL, DNL
+     - 0.751, -0.594 LSB
+     - 0.819, -0.750 LSB
+
+A worst figure "inside a segment" falls on a transition that is not a multiple of 8; one at a segment boundary
+on a multiple of 8, at a coarse level on a multiple of 64 and at the MSB step on 512 (for DNL, on either edge
+of the code). Every draw meets the limits at both corners. The worst INL falls mostly in the middle of a
+segment, where the amplifier's curvature bows away from the straight line that each segment's offset and
+slope trims put through its ends (T[883] is 51 codes into coarse code 13, three into its segment 6), and not
+at the MSB step; the three ff_hot draws that leave less than a fifth to spare miss by their INL. In the
+directed cases ff_hot's worst DNL reaches -0.750 LSB, past a fifth of the limit.
+
 Long sweep on transistors
 -------------------------
 

@@ -219,9 +219,10 @@ that is not built yet (the drawing of the sampler and the fine array) and is lis
      - minor
      - ``offset_lsb`` is now the offset of the least-squares line through every transition, read at
        mid-scale, and the MSB transition error T[512] - 512 is printed beside it. The datasheet says that the
-       corners share their draws. CI runs ten draws a corner, and the three corners share them. No 100-draw
-       distribution has been run yet.
-     - Row ``offset_model`` (``model_linearity``); ``tests/test_linearity.py`` for the fit.
+       corners share their draws. CI runs ten draws a corner, and the three corners share them.
+     - Row ``offset_model`` (``model_linearity``); ``tests/test_linearity.py`` for the fit. The INL and DNL
+       of 100 draws at tt and at ff_hot, with the directed cases: ``make linearity-draws`` of revision
+       74e90cf, in ``doc/corners.rst``.
    * - DR18
      - selfcal calibrated the offsets of segments 4, 6 and 7 and the slope of segment 7 only. Its inputs at
        382.8 and 383.65 LSB lie within 1.2 LSB of the coarse 5/6 transition, inside the coarse decision's

@@ -82,7 +82,11 @@ corner, so the three corners share their draws.
 | Routing DRC, antenna and unrouted nets | 0 | 0 | | | `flow` |
 
 Every model calibration in CI ended with no trim at a rail, also in the directed cases that force both
-offsets to 3 sigma, at every corner (CI run of 74e90cf). Every selfcal run calibrated the offsets of segments 0, 1, 2, 4, 6
+offsets to 3 sigma, at every corner (CI run of 74e90cf). Over 100 capacitor draws a corner (model,
+`make linearity-draws` of 74e90cf) every draw meets the INL and DNL limits at tt and ff_hot; at ff_hot 97 of
+100 keep a fifth of the INL limit to spare (worst 0.855 LSB, in the middle of a segment, where the
+amplifier's curvature bows between the trimmed segment ends), and the directed cases there reach a DNL of
+-0.750 LSB (`doc/corners.rst`). Every selfcal run calibrated the offsets of segments 0, 1, 2, 4, 6
 and 7 and the slopes of segments 0 and 7 (offset mask 8'hd7, slope mask 8'h81), with no trim at a rail. Those
 are the segments that its inputs can meet: its two top inputs lie within the coarse decision's error budget of
 the coarse 5/6 transition, and as coarse 6 they search segments 4, 2 and 1 and convert in segment 0. The block runs at the crossings of the ranges, the long sweep on
