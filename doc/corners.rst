@@ -726,7 +726,7 @@ What changed, against the run of 475f974 (2603 s, 277 minutes, spec stage 2040 s
   tt, bit3's step error -3.8 LSB against 0.5) where ``sndr_model`` ran ``model_tone`` at three corners, two at
   a time: the faults took 40 s where they took 553 s. ``tests/test_model_fine_array.py`` shows on the model
   that a fine step in the parameter file reaches the codes (bit3 at bit2's weight loses 23 of 62 codes of one
-  coarse code), so that the same fault in the block run still reaches the model's rows.
+  coarse code), and the parameter file takes its fine steps from the fine array's block run.
 - Tried and not kept: larger maximum steps for the sampler's block run and for ``sampler_track`` (the
   convergence section above).
 
