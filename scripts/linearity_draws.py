@@ -11,13 +11,15 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from hawsegsar.blockruns import BlockRunError, read_figures  # noqa: E402
+
 # the specification's limits, and the same with a fifth of each to spare
 LIMITS = {"limit": (1.0, -0.9), "a fifth inside": (0.8, -0.72)}
 COARSE_CODES = 64
 SEGMENT_CODES = 8
 MSB = 512
 
-_FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 _FOLDER = re.compile(r"^(\w+)_sample_(\d+)$")
 
 
@@ -33,8 +35,8 @@ class Draw:
     inl_code: int         # the transition where it falls
     dnl: float            # most negative DNL
     dnl_code: int         # the code whose width it is
-    directed_inl: float   # largest INL magnitude of the directed cases, or nan where none ran
-    directed_dnl: float   # most negative DNL of the directed cases, or nan
+    directed_inl: float   # largest INL magnitude of the directed cases
+    directed_dnl: float   # most negative DNL of the directed cases
 
 
 def transition_cause(code):
@@ -76,23 +78,18 @@ def read_draw(folder):
     named = _FOLDER.match(folder.name)
     if not named:
         raise DrawError(f"{folder} is not a sample's folder")
+    names = ["inl_lsb", "dnl_min_lsb", "directed_inl_lsb", "directed_dnl_min_lsb"]
     try:
-        figures = dict(_FIGURE.findall((folder / "command.log").read_text()))
-    except OSError as error:
-        raise DrawError(f"{folder}: {error}") from None
-    if "inl_lsb" not in figures or "dnl_min_lsb" not in figures:
-        raise DrawError(f"{folder}/command.log gives no INL or DNL: the sample's run failed")
+        figures = read_figures((folder / "command.log").read_text(), names)
+    except (OSError, BlockRunError) as error:
+        raise DrawError(f"{folder}: {error}: the sample's run failed") from None
     rows = read_linearity(folder / "linearity.dat")
     code, inl, _ = max(rows, key=lambda row: abs(row[1]))
     low_code, _, dnl = min(rows, key=lambda row: row[2])
-    try:
-        printed = float(figures["inl_lsb"]), float(figures["dnl_min_lsb"])
-        directed = [float(figures.get(name, "nan")) for name in ("directed_inl_lsb", "directed_dnl_min_lsb")]
-    except ValueError as error:
-        raise DrawError(f"{folder}/command.log: {error}") from None
-    if abs(printed[0] - abs(inl)) > 1e-3 or abs(printed[1] - dnl) > 1e-3:
+    if abs(figures["inl_lsb"] - abs(inl)) > 1e-3 or abs(figures["dnl_min_lsb"] - dnl) > 1e-3:
         raise DrawError(f"{folder}: linearity.dat and command.log disagree")
-    return Draw(named.group(1), int(named.group(2)), inl, code, dnl, low_code, *directed)
+    return Draw(named.group(1), int(named.group(2)), inl, code, dnl, low_code, figures["directed_inl_lsb"],
+                figures["directed_dnl_min_lsb"])
 
 
 def read_draws(out):
@@ -123,7 +120,6 @@ def summary(draws):
         for draw in mine:
             for kind, cause in (("INL", transition_cause(draw.inl_code)), ("DNL", width_cause(draw.dnl_code))):
                 causes[kind][cause] = causes[kind].get(cause, 0) + 1
-        directed = [draw for draw in mine if math.isfinite(draw.directed_inl)]
         found[corner] = {
             "samples": len(mine),
             "inl": (*statistics(inl), worst_inl),
@@ -131,8 +127,7 @@ def summary(draws):
             "inside": {name: sum(1 for draw in mine if abs(draw.inl) <= inl_limit and draw.dnl >= dnl_limit)
                        for name, (inl_limit, dnl_limit) in LIMITS.items()},
             "causes": causes,
-            "directed": (max((draw.directed_inl for draw in directed), default=math.nan),
-                         min((draw.directed_dnl for draw in directed), default=math.nan), len(directed)),
+            "directed": (max(draw.directed_inl for draw in mine), min(draw.directed_dnl for draw in mine)),
         }
     return found
 
@@ -154,9 +149,8 @@ def report(found):
         for kind in ("INL", "DNL"):
             lines.append(f"  where each sample's worst {kind} falls: " + ", ".join(
                 f"{cause} {count}" for cause, count in sorted(one["causes"][kind].items(), key=lambda item: -item[1])))
-        directed_inl, directed_dnl, count = one["directed"]
-        lines.append(f"  directed cases in {count} samples: INL {directed_inl:.3f}, DNL {directed_dnl:+.3f} LSB"
-                     if count else "  no directed cases")
+        directed_inl, directed_dnl = one["directed"]
+        lines.append(f"  directed cases, worst of the samples: INL {directed_inl:.3f}, DNL {directed_dnl:+.3f} LSB")
     return "\n".join(lines)
 
 

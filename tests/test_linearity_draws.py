@@ -2,7 +2,6 @@
 missing or garbled sample output."""
 
 import importlib.util
-import math
 from pathlib import Path
 
 import pytest
@@ -13,7 +12,7 @@ draws = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(draws)
 
 
-def plant(out, corner, sample, inl_at=None, dnl_at=None, directed=None):
+def plant(out, corner, sample, inl_at=None, dnl_at=None, directed=(0.5, -0.4)):
     """A sample folder whose linearity is flat but for an INL and a DNL planted at chosen codes."""
     folder = out / "spec" / "model_linearity" / f"{corner}_sample_{sample}"
     folder.mkdir(parents=True)
@@ -22,9 +21,8 @@ def plant(out, corner, sample, inl_at=None, dnl_at=None, directed=None):
     lines = [f"{code} {inl if code == inl_code else 0.0:.5f} {dnl if code == dnl_code else 0.0:.5f}"
              for code in range(1, 1023)]
     (folder / "linearity.dat").write_text("\n".join(lines) + "\n")
-    log = f"inl_lsb = {abs(inl):.4f}\ndnl_min_lsb = {dnl:.4f}\n"
-    if directed:
-        log += f"directed_inl_lsb = {directed[0]:.4f}\ndirected_dnl_min_lsb = {directed[1]:.4f}\n"
+    log = (f"inl_lsb = {abs(inl):.4f}\ndnl_min_lsb = {dnl:.4f}\n"
+           f"directed_inl_lsb = {directed[0]:.4f}\ndirected_dnl_min_lsb = {directed[1]:.4f}\n")
     (folder / "command.log").write_text(log)
     return folder
 
@@ -53,9 +51,10 @@ def test_one_sample_read_with_its_signs_and_codes(tmp_path):
 @pytest.mark.parametrize("order", [(1, 2), (2, 1)])
 def test_worst_and_counts_in_either_order(tmp_path, order):
     figures = {1: ((512, 0.85), (511, -0.5)), 2: ((64, -0.4), (602, -0.75))}
+    directed = {1: (0.9, -0.3), 2: (0.6, -0.8)}
     for sample in order:
         inl_at, dnl_at = figures[sample]
-        plant(tmp_path, "ff_hot", sample, inl_at=inl_at, dnl_at=dnl_at)
+        plant(tmp_path, "ff_hot", sample, inl_at=inl_at, dnl_at=dnl_at, directed=directed[sample])
     found = draws.summary(draws.read_draws(tmp_path))["ff_hot"]
     mean, sigma, worst = found["inl"]
     assert (mean, sigma) == (pytest.approx(0.625), pytest.approx(0.3181981, abs=1e-6))
@@ -66,10 +65,11 @@ def test_worst_and_counts_in_either_order(tmp_path, order):
     assert found["inside"] == {"limit": 2, "a fifth inside": 0}
     assert found["causes"]["INL"] == {"MSB step": 1, "another coarse level": 1}
     assert found["causes"]["DNL"] == {"MSB step": 1, "inside a segment": 1}
-    assert math.isnan(found["directed"][0]) and found["directed"][2] == 0
+    assert found["directed"] == (pytest.approx(0.9), pytest.approx(-0.8))
 
 
-@pytest.mark.parametrize("damage", ["no_dat", "garbled_dat", "short_dat", "failed_run", "disagree", "one_sample"])
+@pytest.mark.parametrize("damage", ["no_dat", "garbled_dat", "short_dat", "failed_run", "no_directed", "disagree",
+                                    "one_sample"])
 def test_missing_or_garbled_output_fails(tmp_path, damage):
     folder = plant(tmp_path, "tt", 1)
     plant(tmp_path, "tt", 2)
@@ -82,8 +82,10 @@ def test_missing_or_garbled_output_fails(tmp_path, damage):
         dat.write_text("\n".join(dat.read_text().splitlines()[:-1]) + "\n")
     elif damage == "failed_run":
         (folder / "command.log").write_text("model_linearity failed: ngspice stopped\n")
+    elif damage == "no_directed":
+        (folder / "command.log").write_text("inl_lsb = 0.1000\ndnl_min_lsb = -0.1000\n")
     elif damage == "disagree":
-        (folder / "command.log").write_text("inl_lsb = 0.3000\ndnl_min_lsb = -0.1000\n")
+        (folder / "command.log").write_text((folder / "command.log").read_text().replace("0.1000", "0.3000", 1))
     else:
         (tmp_path / "spec" / "model_linearity" / "tt_sample_2" / "command.log").unlink()
         for name in ("linearity.dat",):
