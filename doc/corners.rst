@@ -647,8 +647,11 @@ CI cost
   rows: exit 0, 1981 s and 15363 s (256 minutes); spec stage 1915 s, faults 46 s.
 - revision 74e90cf, which adds the tests of ``scripts/linearity_draws.py`` and runs ``model_linearity``'s
   directed cases at tt too: exit 0, 1755 s and 13580 s (226 minutes); spec stage 1694 s, faults 42 s.
+- revision 4656355 (documents and a comment beyond 74e90cf), run beside ``make selfcal`` on a second clean
+  clone, whose three ngspice runs shared the cores for its first 19 minutes: exit 0, 2577 s and 17260 s
+  (288 minutes), every row's figure the same as in the 74e90cf run.
 
-Every figure that a row reads is the same in the three runs. Both configurations run at once, so the core's
+Every figure that a row reads is the same in the four runs. Both configurations run at once, so the core's
 (``SIGNOFF PASS``) hides inside the converter's spec stage. signoff starts the runs in the order of the rows,
 the locked rows first. In the first run the three selfcal runs of the project's own rows started 1320 s in and
 ran alone for the last 190 s; in the second they started at 1180 s, among the short runs, and the stage still
