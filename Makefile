@@ -3,7 +3,7 @@ XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := sampler residue_amp fine_dac comparator
 BUILD := build
 
-.PHONY: all cells rtl model layout core-picture test signoff clean selfcal crossings near-nyquist model-plots flow long-sweep linearity-draws
+.PHONY: all cells rtl model layout core-picture test signoff clean selfcal crossings near-nyquist model-plots flow long-sweep linearity-draws model-agreement
 all: cells rtl model layout
 
 cells: $(CELLS:%=$(BUILD)/cells/%.spice) $(BUILD)/cells/core.spice
@@ -101,12 +101,14 @@ model-plots: all
 	python3 scripts/plot_model.py
 
 # Outside CI: model_linearity over LINEARITY_DRAWS capacitor draws at tt and ff_hot, directed cases included, and
-# the distributions of INL and DNL; a sample whose run failed leaves no figures, and the summary then fails
+# the distributions of INL and DNL with their histograms (doc/figures/linearity_draws.png); a sample whose run failed
+# leaves no figures, and the summary then fails
 LINEARITY_DRAWS ?= 100
 linearity-draws: all
 	-signoff sim signoff/hawsegsar.toml model_linearity --corner tt,ff_hot --samples $(LINEARITY_DRAWS) \
 	    --out $(BUILD)/linearity_draws >$(BUILD)/linearity_draws.log 2>&1
-	python3 scripts/linearity_draws.py $(BUILD)/linearity_draws | tee $(BUILD)/linearity_draws.txt
+	python3 scripts/linearity_draws.py $(BUILD)/linearity_draws --plot doc/figures/linearity_draws.png >$(BUILD)/linearity_draws.txt
+	cat $(BUILD)/linearity_draws.txt
 
 # The long sweep, outside CI: full calibration, then every segment of coarse codes 2, 8 and 13 (about an hour)
 SWEEP_SOURCES := rtl/sequencer.sv benches/cosim/sweep_tester.sv benches/cosim/sweep_top.sv
@@ -120,6 +122,18 @@ benches/long_sweep.sp: benches/long_sweep.py
 
 long-sweep: all $(BUILD)/cosim/sweep_top.vvp benches/long_sweep.sp
 	signoff sim benches/long_sweep.toml long_sweep --corner tt --out $(BUILD)/long_sweep
+
+# Transistors against the model, outside CI: full calibration, then 16 DC inputs over every coarse code and
+# segment at tt and ss_cold, which the model converts too after its own calibration (about an hour a corner)
+$(BUILD)/cosim/model_agreement_top.vvp: $(SWEEP_SOURCES) Makefile
+	@mkdir -p $(BUILD)/cosim
+	iverilog -g2012 -Psweep_top.CONVERSIONS=16 -o $@ $(SWEEP_SOURCES)
+
+benches/model_agreement.sp: benches/model_agreement.py benches/long_sweep.py tests/cases/agreement_inputs.json
+	python3 benches/model_agreement.py --deck $@
+
+model-agreement: all $(BUILD)/cosim/model_agreement_top.vvp benches/model_agreement.sp
+	signoff sim benches/model_agreement.toml model_agreement --corner tt,ss_cold --out $(BUILD)/model_agreement
 
 # the sequencer through the stock OpenROAD flow, timed at the slow and fast corners (also a bench of CI)
 flow:

@@ -500,10 +500,10 @@ def integrate_below(frequency, power, limit):
     return total
 
 
-# sampled kT/C
+# sampled kT/C, on sixteen 193 fF coarse units a side
 
 BOLTZMANN = 1.380649e-23
-COARSE_SAMPLING_CAP = 1.6e-12
+COARSE_SAMPLING_CAP = 3.1e-12
 
 
 # residue_amp at the fine sample, loaded by fine_dac

@@ -1,7 +1,8 @@
 """The distributions of INL and DNL over the capacitor draws of a model_linearity run: mean, sigma and worst of each
-corner, where each sample's worst falls and why, and how many samples hold the limits and a fifth inside them.
+corner, where each sample's worst falls and its parts, and how many samples hold the limits and a fifth inside them.
 
-    python3 scripts/linearity_draws.py OUT     (OUT: the --out folder of signoff sim ... model_linearity --samples N)
+    python3 scripts/linearity_draws.py OUT [--plot PNG]
+        (OUT: the --out folder of signoff sim ... model_linearity --samples N)
 """
 
 import argparse
@@ -37,6 +38,9 @@ class Draw:
     dnl_code: int         # the code whose width it is
     directed_inl: float   # largest INL magnitude of the directed cases
     directed_dnl: float   # most negative DNL of the directed cases
+    inl_parts: tuple      # (coarse level, segment, inside the segment) parts of the worst INL
+    part_squares: tuple   # sums of the squares of each part over the sample's transitions
+    transitions: int
 
 
 def transition_cause(code):
@@ -54,6 +58,25 @@ def width_cause(code):
     """What sets the width of code, between its two transitions: the rarer of the two's causes."""
     order = ("MSB step", "another coarse level", "segment boundary", "inside a segment")
     return min(transition_cause(code), transition_cause(code + 1), key=order.index)
+
+
+def inl_parts(rows):
+    """{code: (coarse, segment, local)} of each transition's INL.
+
+    The coarse part is the mean INL of the transitions of the coarse code (T[64c] to T[64c + 63]), the segment part
+    the mean of the segment's transitions less that, and the local part what is left at the transition itself.
+    """
+    groups = {"coarse": {}, "segment": {}}
+    for code, inl, _ in rows:
+        groups["coarse"].setdefault(code // COARSE_CODES, []).append(inl)
+        groups["segment"].setdefault(code // SEGMENT_CODES, []).append(inl)
+    means = {kind: {key: sum(values) / len(values) for key, values in found.items()} for kind, found in groups.items()}
+    parts = {}
+    for code, inl, _ in rows:
+        coarse = means["coarse"][code // COARSE_CODES]
+        segment = means["segment"][code // SEGMENT_CODES]
+        parts[code] = (coarse, segment - coarse, inl - segment)
+    return parts
 
 
 def read_linearity(path):
@@ -88,8 +111,10 @@ def read_draw(folder):
     low_code, _, dnl = min(rows, key=lambda row: row[2])
     if abs(figures["inl_lsb"] - abs(inl)) > 1e-3 or abs(figures["dnl_min_lsb"] - dnl) > 1e-3:
         raise DrawError(f"{folder}: linearity.dat and command.log disagree")
+    parts = inl_parts(rows)
+    squares = tuple(sum(part[index] ** 2 for part in parts.values()) for index in range(3))
     return Draw(named.group(1), int(named.group(2)), inl, code, dnl, low_code, figures["directed_inl_lsb"],
-                figures["directed_dnl_min_lsb"])
+                figures["directed_dnl_min_lsb"], parts[code], squares, len(parts))
 
 
 def read_draws(out):
@@ -128,6 +153,9 @@ def summary(draws):
                        for name, (inl_limit, dnl_limit) in LIMITS.items()},
             "causes": causes,
             "directed": (max(draw.directed_inl for draw in mine), min(draw.directed_dnl for draw in mine)),
+            "part_rms": tuple(math.sqrt(sum(draw.part_squares[index] for draw in mine)
+                                        / sum(draw.transitions for draw in mine)) for index in range(3)),
+            "worst_parts": tuple(sum(abs(draw.inl_parts[index]) for draw in mine) / len(mine) for index in range(3)),
         }
     return found
 
@@ -140,7 +168,8 @@ def report(found):
         lines += [
             f"{corner}, {one['samples']} samples",
             f"  INL magnitude: mean {inl_mean:.3f}, sigma {inl_sigma:.3f}, worst {inl_worst.inl:+.3f} LSB "
-            f"(sample {inl_worst.sample}, T[{inl_worst.inl_code}], {transition_cause(inl_worst.inl_code)})",
+            f"(sample {inl_worst.sample}, T[{inl_worst.inl_code}], {transition_cause(inl_worst.inl_code)}; coarse level "
+            "{:+.3f}, segment {:+.3f}, inside the segment {:+.3f})".format(*inl_worst.inl_parts),
             f"  DNL most negative: mean {dnl_mean:.3f}, sigma {dnl_sigma:.3f}, worst {dnl_worst.dnl:+.3f} LSB "
             f"(sample {dnl_worst.sample}, code {dnl_worst.dnl_code}, {width_cause(dnl_worst.dnl_code)})",
         ]
@@ -149,20 +178,54 @@ def report(found):
         for kind in ("INL", "DNL"):
             lines.append(f"  where each sample's worst {kind} falls: " + ", ".join(
                 f"{cause} {count}" for cause, count in sorted(one["causes"][kind].items(), key=lambda item: -item[1])))
+        lines.append("  INL in parts, rms over every transition: coarse level {:.3f}, segment {:.3f}, inside the "
+                     "segment {:.3f} LSB".format(*one["part_rms"]))
+        lines.append("  the same at each sample's worst INL, mean magnitude: coarse level {:.3f}, segment {:.3f}, inside "
+                     "the segment {:.3f} LSB".format(*one["worst_parts"]))
         directed_inl, directed_dnl = one["directed"]
         lines.append(f"  directed cases, worst of the samples: INL {directed_inl:.3f}, DNL {directed_dnl:+.3f} LSB")
     return "\n".join(lines)
 
 
+def plot(draws, path):
+    """Histograms of each sample's worst INL magnitude and most negative DNL, a corner to a colour."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (inl_axes, dnl_axes) = plt.subplots(1, 2, figsize=(8, 3))
+    corners = sorted({draw.corner for draw in draws})
+    for corner, colour in zip(corners, ("tab:blue", "tab:orange", "tab:green")):
+        mine = [draw for draw in draws if draw.corner == corner]
+        label = f"{corner} ({len(mine)} draws)"
+        inl_axes.hist([abs(draw.inl) for draw in mine], bins=[index / 32 for index in range(33)], alpha=0.6,
+                      color=colour, label=label)
+        dnl_axes.hist([draw.dnl for draw in mine], bins=[-1 + index / 32 for index in range(33)], alpha=0.6,
+                      color=colour, label=label)
+    for axes, (limit, fifth) in ((inl_axes, (1.0, 0.8)), (dnl_axes, (-0.9, -0.72))):
+        axes.axvline(limit, color="tab:red", linewidth=1)
+        axes.axvline(fifth, color="tab:red", linewidth=1, linestyle="--")
+    inl_axes.set(xlabel="worst |INL| of a draw (LSB)", ylabel="draws")
+    dnl_axes.set(xlabel="most negative DNL of a draw (LSB)")
+    inl_axes.legend(fontsize=8)
+    figure.suptitle("Model after calibration: limit (solid) and a fifth inside it (dashed)", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("out", help="the --out folder of the signoff sim run")
+    parser.add_argument("--plot", type=Path, help="draw the histograms of the worst figures into this PNG")
     arguments = parser.parse_args()
     try:
-        print(report(summary(read_draws(arguments.out))))
+        draws = read_draws(arguments.out)
+        print(report(summary(draws)))
     except DrawError as error:
         print(f"linearity_draws: {error}", file=sys.stderr)
         return 1
+    if arguments.plot:
+        plot(draws, arguments.plot)
     return 0
 
 

@@ -98,3 +98,32 @@ def test_missing_or_garbled_output_fails(tmp_path, damage):
 def test_an_empty_run_fails(tmp_path):
     with pytest.raises(draws.DrawError):
         draws.read_draws(tmp_path)
+
+
+def test_inl_parts_known_answer(tmp_path):
+    # coarse code 5 raised by 0.3, its segment 2 (codes 336 to 343) by 0.1 more, and T[339] by 0.2 more
+    folder = plant(tmp_path, "tt", 1)
+    rows = []
+    for code in range(1, 1023):
+        inl = (0.3 if code // 64 == 5 else 0.0) + (0.1 if code // 8 == 42 else 0.0) + (0.2 if code == 339 else 0.0)
+        rows.append(f"{code} {inl:.5f} 0.00000")
+    (folder / "linearity.dat").write_text("\n".join(rows) + "\n")
+    (folder / "command.log").write_text("inl_lsb = 0.6000\ndnl_min_lsb = 0.0000\n"
+                                        "directed_inl_lsb = 0.5\ndirected_dnl_min_lsb = -0.4\n")
+    one = draws.read_draw(folder)
+    assert one.inl_code == 339
+    # segment mean 0.1 + 0.2/8, coarse mean 0.3 + (0.8 + 0.2)/64
+    coarse = 0.3 + 1.0 / 64
+    segment = 0.125 - 1.0 / 64
+    assert one.inl_parts == (pytest.approx(coarse), pytest.approx(segment), pytest.approx(0.6 - 0.425))
+    parts = draws.inl_parts(draws.read_linearity(folder / "linearity.dat"))
+    assert parts[100] == (pytest.approx(0.0), pytest.approx(0.0), pytest.approx(0.0))
+    assert parts[336] == (pytest.approx(coarse), pytest.approx(segment), pytest.approx(0.4 - 0.425))
+
+
+def test_histograms_drawn(tmp_path):
+    plant(tmp_path, "tt", 1, inl_at=(300, 0.5))
+    plant(tmp_path, "ff_hot", 1, inl_at=(300, -0.7))
+    path = tmp_path / "draws.png"
+    draws.plot(draws.read_draws(tmp_path), path)
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"

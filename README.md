@@ -127,6 +127,7 @@ d_cosim, Icarus Verilog 13, Verilator 5 and `signoff` installed), from the repos
     .ci/run            # installs the Python packages, builds everything and runs `make test`
     make crossings     # outside CI: block benches at the crossings of the ranges, selfcal at two of them
     make long-sweep    # outside CI: full calibration on transistors at tt, then every segment of three coarse codes
+    make model-agreement  # outside CI: full calibration, then 16 DC inputs on transistors and on the model, at tt and ss_cold
     make near-nyquist  # outside CI: a near-Nyquist tone on transistors against the model
     make flow          # the sequencer through the stock OpenROAD flow (also a CI bench)
     make model-plots   # redraws the model's INL, DNL and spectrum plots
