@@ -360,7 +360,8 @@ The input moves on while the next frame tracks, as in ``selfcal``. Between the c
 LSB (191.5 to 512.5 and 575.5 to 832.5) and has the three tracking clocks (94 ns) to settle.
 
 The run below is the signoff sim of ``long_sweep`` at tt on the schematics with the extracted core, made on
-2026-12-21. The calibration ended with no trim at a rail (rail flag 0) and gave these codes:
+2026-12-21 with the 64 µm² coarse unit, before the unit was doubled (design notes), and has not been rerun
+since. The calibration ended with no trim at a rail (rail flag 0) and gave these codes:
 
 .. list-table:: Calibration codes, long_sweep at tt
    :header-rows: 1
@@ -458,6 +459,144 @@ The fine top plates sat at 0.788 to 0.789 V at the fine-phase decisions, as in `
 simulates 23 µs (10.4 µs of calibration, then the 24 conversions) and took 60.2 minutes of wall time on one
 core, at nice 5.
 
+Transistors and model on the same inputs
+----------------------------------------
+
+``make model-agreement`` (bench ``model_agreement`` of ``benches/model_agreement.toml``, outside CI) runs the
+full calibration (every offset and slope) on the whole converter with the extracted core, at tt and at
+ss_cold, and then converts 16 DC inputs, one in each coarse code c and in its segment c mod 8, at 1.5 LSB into
+the segment for c < 8 and 6.5 LSB for c ≥ 8 (``tests/cases/agreement_inputs.json``). Every input lies half an
+LSB from a code edge. After the transistor run the bench's post step runs the block runs of the same corner
+on the same netlists, and the model calibrates itself and converts the same 16 levels, with its noise off
+because the transistor transient has none. The run below was made on 2026-12-22 on the sources of
+revision 445b061 (the 128 µm² coarse unit), and took 28 and 29 minutes of wall time at tt and ss_cold, the
+model's part 2 minutes of each.
+
+.. list-table:: Transistors (extracted core) and model, 16 DC inputs after each one's own full calibration
+   :header-rows: 1
+
+   * - Input (LSB)
+     - Ideal code
+     - tt: transistors, model
+     - ss_cold: transistors, model
+   * - 1.5
+     - 1
+     - 1, 1
+     - 1, 1
+   * - 73.5
+     - 73
+     - 73, 73
+     - 73, 73
+   * - 145.5
+     - 145
+     - 145, 145
+     - 145, 145
+   * - 217.5
+     - 217
+     - 217, 217
+     - 217, 217
+   * - 289.5
+     - 289
+     - 289, 289
+     - 289, 289
+   * - 361.5
+     - 361
+     - 361, 361
+     - 361, 361
+   * - 433.5
+     - 433
+     - 433, 433
+     - 433, 433
+   * - 505.5
+     - 505
+     - 505, 505
+     - 505, 505
+   * - 518.5
+     - 518
+     - 518, 518
+     - 518, 518
+   * - 590.5
+     - 590
+     - 590, 590
+     - 590, 590
+   * - 662.5
+     - 662
+     - 662, 662
+     - 662, 662
+   * - 734.5
+     - 734
+     - 734, 734
+     - 734, 734
+   * - 806.5
+     - 806
+     - 806, 806
+     - 806, 806
+   * - 878.5
+     - 878
+     - 878, 878
+     - 878, 878
+   * - 950.5
+     - 950
+     - 950, 950
+     - 950, 950
+   * - 1022.5
+     - 1022
+     - 1022, 1022
+     - 1022, 1022
+
+Every code is the ideal one at both corners, on transistors and on the model, so no input differs by more
+than 1 LSB and none shows a model fault. The two calibrations agree within two codes (1/4 LSB) on every trim
+(codes in steps of 1/8 LSB, each offset from its mid-range code):
+
+.. list-table:: Offset and slope codes of each segment, transistors and model
+   :header-rows: 1
+
+   * - Segment
+     - tt offset: transistors, model
+     - tt slope
+     - ss_cold offset
+     - ss_cold slope
+   * - 0
+     - 31, 32
+     - -10, -10
+     - -8, -10
+     - 0, 0
+   * - 1
+     - 21, 22
+     - -9, -9
+     - -8, -10
+     - 1, 1
+   * - 2
+     - 12, 13
+     - -9, -9
+     - -8, -9
+     - 2, 2
+   * - 3
+     - 3, 4
+     - -9, -9
+     - -6, -7
+     - 2, 2
+   * - 4
+     - -6, -5
+     - -9, -9
+     - -6, -5
+     - 2, 2
+   * - 5
+     - -14, -14
+     - -9, -10
+     - -4, -3
+     - 2, 1
+   * - 6
+     - -24, -23
+     - -9, -10
+     - -3, -2
+     - 1, 1
+   * - 7
+     - -33, -33
+     - -10, -10
+     - -2, -1
+     - 0, 1
+
 Near-Nyquist tone on transistors against the model
 --------------------------------------------------
 
@@ -467,7 +606,8 @@ extracted core, and converts a -1 dBFS tone at 15/32 of the sample rate (937.5 k
 conversions after an opening one land on every multiple of 11.25 degrees of the tone, so they include the zero
 crossings, where the input slews at 4.2 V/µs. The deck reads each sampling instant where track falls, and the
 model converts the same input values and slopes with the same trims and its noise off. The run below was made
-on 2026-12-21 and took 27 minutes of wall time on a loaded machine.
+on 2026-12-21 with the 64 µm² coarse unit and took 27 minutes of wall time on a loaded machine. It has not
+been rerun on the 128 µm² unit.
 
 .. list-table::
    :header-rows: 1

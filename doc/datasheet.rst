@@ -476,9 +476,10 @@ Area
 ----
 
 The drawn core is 5299 µm². The sampler and the fine array are not drawn yet. Their MIM capacitors alone,
-summed from the schematics' cap_cmim sizes, take 2047 µm² in the sampler's arrays (two sides of 16 units of
-64 µm²), 128 µm² in its two top-plate capacitors, 335 µm² in the top-plate short's bootstrap capacitor,
-1800 µm² in the two sampling-gate bootstraps and 830 µm² in the fine array, 5141 µm² in all. That is an estimate from device areas, not a layout, and leaves out the switches,
+summed from the schematics' cap_cmim sizes, take 4085 µm² in the sampler's arrays (two sides of 16 units of
+128 µm²), 538 µm² in its two top-plate capacitors, 335 µm² in the top-plate short's bootstrap capacitor,
+1800 µm² in the two sampling-gate bootstraps and 830 µm² in the fine array, 7588 µm² in all. The coarse unit
+was 64 µm² until the margin study of the INL (design notes), which doubled it and added 2447 µm². That is an estimate from device areas, not a layout, and leaves out the switches,
 their drivers and the wiring. The sequencer, placed and routed by the stock OpenROAD flow (bench ``flow``),
 has 29070 µm² of standard cells at 39 % utilisation (with the offset mask), so it is the largest block of the
 converter.
@@ -511,10 +512,10 @@ Every figure above that depends on noise rests on these estimates, which are fro
      - 0.100
      - ``.noise`` of the comparator's front end (tail and input pair), integrated from 1 kHz to 1/(2 t) with t its 1 mV decision time
    * - Coarse sampling kT/C, differential (mV rms)
-     - 0.072
-     - 0.063
-     - 0.079
-     - 2kT/C with 1.6 pF a side
+     - 0.052
+     - 0.046
+     - 0.056
+     - 2kT/C with 3.1 pF a side
    * - Fine sample kT/C (mV rms at the fine top plates)
      - 0.118
      - 0.104

@@ -371,3 +371,48 @@ tt and on both tones of ``model_tone`` at tt, Icarus gives the same codes on the
 and Verilator the same again; ``model_linearity`` at ss_cold, directed cases too, and ``model_tone`` at tt print
 the same figures in Verilator as in Icarus. ``tests/test_model_simulators.py`` holds the two simulators to each
 other.
+
+Coarse unit for the INL margin
+------------------------------
+
+At revision 74e90cf, 100 capacitor draws of ``make linearity-draws`` (model) left three ff_hot draws with less
+than a fifth of the INL limit to spare (worst 0.855 LSB) and one directed case at -0.750 LSB of DNL. We first
+read the worst INLs as the amplifier's curvature between the trimmed segment ends, because most of them fall
+inside a segment. Splitting each draw's INL into parts showed otherwise. The part common to the draws is small
+(the mean INL of any one transition over the 100 draws stays within 0.13 LSB), so the worst figures are sums of
+random parts. Over every transition at ff_hot the coarse-level part (the mean over the coarse code) had an rms
+of 0.136 LSB, the segment part 0.073 LSB and the part inside the segment 0.094 LSB. At the three worst INLs
+the coarse-level part was 0.41 to 0.48 LSB, about half of each figure. The directed DNL of -0.750 LSB is
+code 509 of sample 46 with both offsets at +3 sigma, converted as coarse 8 below the start of its segment 0,
+where the segment's trims extrapolate, next to the MSB step.
+
+We weighed three fixes on the same draws, by taking the coarse errors of each draw's block run out of its INL:
+
+- Calibrating the MSB step against the endpoint at D = 512, which coarse codes 7 and 8 both reach, costs one
+  frame but takes out only the MSB's share. The worst ff_hot INL went from 0.855 to 0.81 LSB.
+- Calibrating every coarse level needs an input near each coarse transition, which the endpoint source does
+  not give, and a table of 16 corrections in the sequencer. With every coarse error gone the worst ff_hot INL
+  was 0.72 LSB. A split MSB would change the MSB alone.
+- A coarse unit of 128 µm² in place of 64 µm² divides every coarse error by √2 (the kit's MIM mismatch is
+  1 %/√area). The worst ff_hot INL came to 0.77 LSB, and no draw stayed above 0.8 LSB.
+
+We chose the larger unit, since it needs no new calibration step and closes the MSB step's sigma as well. It
+costs 2447 µm² of MIM, doubles the input's sampling capacitance to 3.1 pF a side and the charge that the
+references deliver a conversion, and halves the sampled kT/C power.
+
+The first cut doubled the units and the top-plate capacitors alone. The fixed part of the top plates'
+capacitance (about 0.2 pF of amplifier input, switches and wire) then became a smaller share, k rose from
+0.841 to 0.886 at ss_cold, and a full-scale first trial put a top plate 25 mV above vdd (``sampler_track``).
+The top-plate capacitors are now 16.4 by 16.4 µm (0.41 pF), and k is 0.835. The second cut still read -0.26 mV
+of headroom at ss_cold. The reference switches were as before, so each unit's time constant had doubled to
+0.5 ns, and the first trial's edge, which starts about 3 ns into the clock behind the break-before-make
+delays, peaked 5 ns into the clock, inside the window that the row reads. The reference switches, their NAND
+and NOR drivers, the code buffers and the two buffers behind those gates' inputs are now twice as wide, so
+every unit settles with 0.25 ns again, and the headroom at ss_cold is 41.0 mV. The sampling gates were kept,
+because their 25 ohm with 3.1 pF is still 80 ps.
+
+On the schematic with the extracted core as load (``signoff sim`` of ``sampler_track`` and ``coarse_levels``,
+2026-12-22), the common-mode step at release is 6.5, 4.5 and 6.4 mV at tt, ss_cold and ff_hot and 9.3 mV at
+ff, 1.08 V, 85 C, where it was 18.9 mV against 15 mV. The sampling error is 0.022, 0.045 and 0.032 LSB, where
+it was 0.095, 0.147 and 0.062 LSB. The MSB step's sigma over the 30 draws is 0.159 LSB against 0.22 (it was
+0.224), and the largest coarse level error 0.42 LSB at mean plus 3 sigma (it was 0.57).

@@ -6,7 +6,8 @@ requirements and the plan. They worked concrete cases through it by hand and rep
 show. A second reading of the plan added three cases (R1 to R3), a reading of the first circuit, run at the
 crossings of the specification's ranges, added two more (DR11 and DR12), and a reading of the model against
 the transistor benches added five (DR13 to DR17), and a reading of the model's new block runs added three
-(DR18 to DR20). The change of the sampling switches to bootstrapped NMOS was read the same way (C1). The table
+(DR18 to DR20). The change of the sampling switches to bootstrapped NMOS was read the same way (C1), and so was
+the larger coarse unit (C2). The table
 keeps each failing case,
 its severity, the fix, and the test or run that covers it. "Pending" means the covering run comes with a part
 that is not built yet (the drawing of the sampler and the fine array) and is listed in ``signoff/pending``.
@@ -272,6 +273,28 @@ that is not built yet (the drawing of the sampler and the fine array) and is lis
        ``.nodeset`` in the sampler, and all 24 operating points of the sampler's benches were checked. The
        MSB step's sigma over the 30 draws, 0.224 LSB against 0.22, is listed in ``signoff/pending``.
      - ``sampler_ron``, ``sampler_track`` and the held-sample rows at every corner; ``coarse_levels``.
+   * - C2
+     - The coarse unit grows from 64 to 128 µm² to widen the INL margin (design notes, "Coarse unit for the
+       INL margin"). Cases read through: with the top-plate capacitors doubled alone, k rises to 0.886 at
+       ss_cold and a full-scale first trial puts a top plate 25 mV above vdd; with the reference switches as
+       they were, each unit settles with 0.5 ns and the first trial's edge peaks inside the window that
+       ``top_plate_headroom`` reads (-0.26 mV at ss_cold); the input's sampling capacitance doubles to 3.1 pF
+       a side; the sampling error that the model adds at the fine sample falls to 0.017 LSB, below what
+       ``sampler_conversion_error`` resolves, so DR20's case (a model without the error fails the row) no
+       longer holds; the references deliver twice the charge a conversion; every mismatch figure of the
+       sampler moves with its draws.
+     - serious (the first two), minor (the rest)
+     - The top-plate capacitors are 0.41 pF, which brings k to 0.835 at ss_cold. The reference switches, their
+       NAND and NOR drivers and the buffers ahead of them are twice as wide, so each unit settles with
+       0.25 ns again. The sampling gates stay, since 25 Ω with 3.1 pF is 80 ps. ``sampler_conversion_error``
+       keeps its 0.03 LSB: at ss_cold it reads 0.012 LSB against the model and 0.014 LSB against a model
+       without the sampling error, so the row now bounds the model's sampling error but no longer shows that
+       the model carries it, and ``tests/test_sampler_check.py`` still runs on the records of the 64 µm²
+       unit. The model's sampled kT/C takes 3.1 pF.
+     - ``sampler_track`` (headroom 41.0 mV at ss_cold, release step 9.3 mV at ff, 1.08 V, 85 C) and
+       ``coarse_levels`` (MSB step sigma 0.159 LSB, largest level error 0.42 LSB) from ``signoff sim`` on
+       2026-12-22; ``segment7`` at ss_cold; @@CI@@; the 100 draws of ``make linearity-draws`` in
+       ``doc/corners.rst``.
 
 The sampler figures in DR11 and DR12 are from ``signoff sim`` runs of ``sampler_track`` on the schematic
 sampler with the extracted core as load. No requirement or limit was eased by any fix.
