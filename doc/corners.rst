@@ -64,46 +64,46 @@ The crossings are run by ``make crossings``, outside CI, from the configuration 
      - ff_hot_wcs
    * - Sampling gate R_on, worst (``sampler_ron``)
      - ≤ 120 Ω
-     - 104.9 Ω
-     - 33.4 Ω
-     - 104.9 Ω
-     - 23.3 Ω
+     - 26.5 Ω
+     - 22.6 Ω
+     - 28.8 Ω
+     - 14.5 Ω
    * - Hold path between the top plates (``sampler_ron``)
      - ≤ 150 Ω
-     - 79.9 Ω
+     - 82.7 Ω
      - 72.4 Ω
-     - 85.5 Ω
+     - 86.6 Ω
      - 50.1 Ω
    * - Sampler k, core as load (``sampler_track``)
      -
-     - 0.841
-     - 0.831
-     - 0.829
-     - 0.845
+     - 0.835
+     - 0.830
+     - 0.828
+     - 0.837
    * - Sampling error, largest (``sampler_track``)
      - ≤ 0.25 LSB
-     - 0.114 LSB
-     - 0.029 LSB
-     - 0.072 LSB
-     - 0.120 LSB
+     - 0.045 LSB
+     - 0.038 LSB
+     - 0.030 LSB
+     - 0.045 LSB
    * - Top plates' least headroom below vdd (``sampler_track``)
      - ≥ 20 mV
-     - 35.7 mV
-     - 55.8 mV
-     - 39.3 mV
-     - 286.7 mV
+     - 41.0 mV
+     - 55.3 mV
+     - 43.9 mV
+     - 290.6 mV
    * - Common-mode step at release (``sampler_track``)
      - ≤ 15 mV
-     - 13.3 mV
-     - **18.9 mV**
-     - 11.5 mV
-     - **15.6 mV**
+     - 4.5 mV
+     - 9.3 mV
+     - 4.2 mV
+     - 7.4 mV
    * - Top plates open before the sampling gates (``sampler_track``)
      - ≥ 0 ns
-     - 1.19 ns
-     - 0.73 ns
-     - 1.20 ns
-     - 0.43 ns
+     - 1.32 ns
+     - 0.79 ns
+     - 1.30 ns
+     - 0.49 ns
    * - Amplifier gain at zero input (``amp_curve``)
      - 3.1 to 5.5
      - 4.94
@@ -165,8 +165,9 @@ The crossings are run by ``make crossings``, outside CI, from the configuration 
      - 3.45 ns
      - 2.15 ns
 
-``selfcal`` at the second and third crossings calibrates all eight offsets and slope 7, and converts the four
-segment-7 inputs:
+``selfcal`` at the second and third crossings calibrates the offsets of segments 0, 1, 2, 4, 6 and 7 and the
+slopes of segments 0 and 7, and converts the four segment-7 inputs (``signoff sim benches/crossings.toml
+selfcal`` on 2026-12-22, revision 445b061):
 
 .. list-table:: Whole converter at the crossings
    :header-rows: 1
@@ -176,7 +177,7 @@ segment-7 inputs:
      - Trim at a rail
      - Fine top plates' common mode
    * - ff_hot_low
-     - 1 LSB
+     - 0 LSB
      - none
      - **0.858 to 0.859 V**
    * - ss_cold_bcs
@@ -184,20 +185,23 @@ segment-7 inputs:
      - none
      - 0.786 to 0.787 V
 
-Three figures miss a budget at a crossing, and each is listed in ``signoff/pending``:
+The sampler's rows above are from ``signoff sim benches/crossings.toml sampler_ron sampler_track`` at the
+four crossings on 2026-12-22, on the sampler of revision 445b061 (bootstrapped sampling switches, 128 µm²
+coarse unit); the other rows are from the earlier ``make crossings`` run, and their ss_cold figures equal
+those of the CI run of 98d0705. Two figures miss a budget at a crossing, and each is listed in ``signoff/pending``:
 
-- The common-mode step at release is 18.9 mV at ff_hot_low and 15.6 mV at ff_hot_wcs, against the 15 mV of
-  ``top_release_step`` (13.3 mV at the CI corners). The step is negative, so it only adds headroom below vdd.
-  The ff_hot_low case is kept as the row ``top_release_step_ff_low_supply``.
 - At ff_hot_low the fine top plates sit at 0.858 V in the fine phase, above the plan's 0.6 to 0.8 V. The
   amplifier's output common mode is low there (0.72 V), and the dummy capacitors that DR1 sends to vdd lift the
-  plates by about 3/8 of the difference. The comparator still decides, and ``selfcal`` converts within 1 LSB.
+  plates by about 3/8 of the difference. The comparator still decides, and ``selfcal`` converts every input
+  to its ideal code.
 - The fine array loads the amplifier with 0.883 pF at ff_hot_wcs, because the MIM capacitors are at their high
   model. The amplifier's time constant stays at 2.37 ns, inside its 2.4 ns budget, so only the load budget is
   missed.
 
 The sampler's hold path was rebuilt after the first crossing runs, which showed the top plates above the supply
-at ff_hot_low (design review DR11). The figures above are from the rebuilt sampler.
+at ff_hot_low (design review DR11). With the 64 µm² unit the common-mode step at release was 18.9 mV at
+ff_hot_low and 15.6 mV at ff_hot_wcs, against the 15 mV of ``top_release_step``; the ff_hot_low case is kept
+as the row ``top_release_step_ff_low_supply``, which the 128 µm² unit now meets with 9.3 mV.
 
 Mismatch
 --------
@@ -245,12 +249,12 @@ worse sign. ``coarse_levels`` converts the sixteen coarse levels of one sampler 
      - 5.5, 6.7 LSB
    * - Coarse MSB step error, sigma of 30 (``coarse_msb_step``)
      - ≤ 0.22 LSB
-     - 0.208 LSB
+     - 0.159 LSB
      -
      -
    * - Largest coarse level error, mean + 3 sigma of 30 (``coarse_level_error``)
      - ≤ 0.7 LSB
-     - 0.55 LSB
+     - 0.42 LSB
      -
      -
    * - Largest fine step error, worst of 10 (``fine_step_matching``)
@@ -266,9 +270,10 @@ worse sign. ``coarse_levels`` converts the sixteen coarse levels of one sampler 
 
 The MIM rows run at tt alone. Ten samples of each at all three corners gave nearly the same figures (the MSB
 step's sigma was 0.270, 0.272 and 0.269 LSB), because the capacitors' mismatch does not follow the MOS corner.
-Those ten samples gave 0.27 LSB of sigma for the MSB step and the thirty of the row give 0.208 LSB. The plan's
-0.22 LSB is the expected value for the 64 µm² unit, so this row holds with little margin and a sample count
-of ten would have decided it by chance.
+Those ten samples gave 0.27 LSB of sigma for the MSB step on the 64 µm² unit, and the thirty of the row gave
+0.208 LSB, then 0.224 LSB once the sampling switches changed and reordered the draws. The plan's 0.22 LSB is
+the expected value for the 64 µm² unit, so the row was decided by chance. The 128 µm² unit gives 0.159 LSB
+and a largest level error of 0.42 LSB (CI run of 98d0705).
 
 The amplifier's output offset misses the plan's 4 LSB share at ss_cold, where the gain is highest (4.95).
 Its input offset sigma is 1.64 mV for the 28/0.5 µm pair with its rppd loads. The trim range as a whole holds
@@ -285,54 +290,101 @@ INL and DNL over 100 capacitor draws
 ------------------------------------
 
 ``make linearity-draws`` runs ``signoff sim signoff/hawsegsar.toml model_linearity --corner tt,ff_hot
---samples 100`` and reads the run folders with ``scripts/linearity_draws.py``. The figures are the model's,
-each sample's parameters from block runs of the schematic sampler and fine array and the extracted core with
-that sample's mismatch; samples 1 to 10 are CI's draws. The run of revision 74e90cf took 56 minutes on the
-8-core machine (2026-12-22). INL is the largest magnitude after calibration and DNL the most negative, each
-resolved to 1/32 LSB; the directed cases force the amplifier's output offset and the comparator's offset to
-3 sigma of one sign, then of the other, on each sample's draws.
+--samples 100`` and reads the run folders with ``scripts/linearity_draws.py``, which also draws the histograms
+below. The figures are the model's, each sample's parameters from block runs of the schematic sampler and fine
+array and the extracted core with that sample's mismatch; samples 1 to 10 are CI's draws. INL is the largest
+magnitude after calibration and DNL the most negative, each resolved to 1/32 LSB. The directed cases force the
+amplifier's output offset and the comparator's offset to 3 sigma of one sign, then of the other, on each
+sample's draws.
 
-.. list-table:: Model, 100 capacitor draws a corner (make linearity-draws, revision 74e90cf)
+The run of revision 445b061 (128 µm² coarse unit) took 88 minutes with five runs at a time beside other work
+(``-j 5``, 2026-12-22), and the run of 74e90cf (64 µm² unit) 56 minutes on the 8-core machine.
+
+.. list-table:: Model, 100 capacitor draws a corner (make linearity-draws)
    :header-rows: 1
 
    * - Figure
-     - tt
-     - ff_hot
+     - tt, 128 µm²
+     - ff_hot, 128 µm²
+     - tt, 64 µm²
+     - ff_hot, 64 µm²
    * - INL: mean, sigma
+     - 0.410, 0.073 LSB
+     - 0.458, 0.087 LSB
      - 0.458, 0.100 LSB
      - 0.508, 0.110 LSB
    * - INL: worst (sample, transition)
+     - +0.659 LSB (76, T[537])
+     - +0.739 LSB (49, T[849])
      - +0.748 LSB (70, T[527])
      - +0.855 LSB (29, T[883])
    * - DNL: mean, sigma
+     - -0.331, 0.061 LSB
+     - -0.377, 0.059 LSB
      - -0.352, 0.073 LSB
      - -0.391, 0.061 LSB
    * - DNL: worst (sample, code)
+     - -0.563 LSB (89, code 767)
+     - -0.594 LSB (34, code 511)
      - -0.594 LSB (95, code 951)
      - -0.563 LSB (41, code 479)
    * - Samples inside ±1.0 LSB INL and -0.9 LSB DNL (the limits)
      - 100
      - 100
+     - 100
+     - 100
    * - Samples inside ±0.8 LSB INL and -0.72 LSB DNL (a fifth to spare)
+     - 100
+     - 100
      - 100
      - 97 (three by their INL)
    * - Where each sample's worst INL falls: inside a segment / segment boundary / coarse level / MSB step
+     - 89 / 10 / 1 / 0
+     - 81 / 17 / 2 / 0
      - 91 / 8 / 1 / 0
      - 83 / 16 / 1 / 0
    * - Where each sample's worst DNL falls: inside a segment / segment boundary / coarse level / MSB step
+     - 54 / 33 / 5 / 8
+     - 55 / 38 / 3 / 4
      - 47 / 43 / 4 / 6
      - 58 / 33 / 5 / 4
+   * - INL in parts, rms over every transition: coarse level / segment / inside the segment
+     - 0.106 / 0.060 / 0.078 LSB
+     - 0.109 / 0.069 / 0.092 LSB
+     - 0.123 / 0.065 / 0.083 LSB
+     - 0.136 / 0.073 / 0.094 LSB
+   * - The same parts at each sample's worst INL, mean magnitude
+     - 0.163 / 0.083 / 0.166 LSB
+     - 0.160 / 0.102 / 0.201 LSB
+     - 0.190 / 0.088 / 0.186 LSB
+     - 0.207 / 0.105 / 0.201 LSB
    * - Directed cases, worst over the 100 samples: INL, DNL
+     - 0.612, -0.516 LSB
+     - 0.650, -0.594 LSB
      - 0.751, -0.594 LSB
      - 0.819, -0.750 LSB
 
 A worst figure "inside a segment" falls on a transition that is not a multiple of 8; one at a segment boundary
 on a multiple of 8, at a coarse level on a multiple of 64 and at the MSB step on 512 (for DNL, on either edge
-of the code). Every draw meets the limits at both corners. The worst INL falls mostly in the middle of a
-segment, where the amplifier's curvature bows away from the straight line that each segment's offset and
-slope trims put through its ends (T[883] is 51 codes into coarse code 13, three into its segment 6), and not
-at the MSB step; the three ff_hot draws that leave less than a fifth to spare miss by their INL. In the
-directed cases ff_hot's worst DNL reaches -0.750 LSB, past a fifth of the limit.
+of the code). That says where a worst figure falls, not what sets it. The parts say that: each transition's
+INL is split into the mean over its coarse code's 64 transitions (coarse level), the mean over its segment's
+8 transitions less that (segment), and the rest (inside the segment). The mean INL of any one transition over
+the 100 draws stays within 0.13 LSB, so the parts are random, and the worst INL of a draw is their sum at one
+transition. On the 64 µm² unit the coarse-level part was the largest in rms, and at the three ff_hot draws
+that kept less than a fifth to spare it was 0.41 to 0.48 LSB, about half of each figure. The directed case
+at -0.750 LSB is code 509 of sample 46 with both offsets at +3 sigma, which converts as coarse 8 below the
+start of its segment 0, where the segment's trims extrapolate, next to the MSB step.
+
+The 128 µm² unit divides the coarse-level part by √2 (0.136 to 0.109 LSB rms at ff_hot), and every draw at
+both corners now keeps a fifth of both limits, the directed cases too. The largest remaining part at a
+draw's worst INL is the one inside the segment, which comes from the fine phase (the fine array's steps, the
+trims and their 1/8 LSB steps) and has not been split further. The design notes give the fix and what it
+cost.
+
+.. figure:: figures/linearity_draws.png
+
+   Worst INL magnitude and most negative DNL of each draw, 100 draws at tt and at ff_hot, 128 µm² coarse unit.
+   Model, ``make linearity-draws`` of revision 445b061, drawn by ``scripts/linearity_draws.py``.
 
 Long sweep on transistors
 -------------------------
@@ -790,8 +842,13 @@ CI cost
 - revision 4656355 (documents and a comment beyond 74e90cf), run beside ``make selfcal`` on a second clean
   clone, whose three ngspice runs shared the cores for its first 19 minutes: exit 0, 2577 s and 17260 s
   (288 minutes), every row's figure the same as in the 74e90cf run.
+- revision 98d0705, the first with the 128 µm² coarse unit: exit 0, 1826 s and 14120 s (235 minutes); spec
+  stage 1763 s, faults 37 s. The spec stage's runs summed 233.5 minutes (``scripts/ci_cost.py``):
+  ``model_linearity`` 66.5, ``selfcal`` 59.3, ``segment7`` 50.9, ``model_tone`` 14.0, ``core_offsets`` 12.8,
+  ``coarse_levels`` 11.6, ``sampler_track`` 6.3 and the rest 12.1. The larger array moved no bench's
+  minutes by more than the machine's own spread.
 
-Every figure that a row reads is the same in the four runs. Both configurations run at once, so the core's
+Every figure that a row reads is the same in the first four runs. Both configurations run at once, so the core's
 (``SIGNOFF PASS``) hides inside the converter's spec stage. signoff starts the runs in the order of the rows,
 the locked rows first. In the first run the three selfcal runs of the project's own rows started 1320 s in and
 ran alone for the last 190 s; in the second they started at 1180 s, among the short runs, and the stage still
@@ -887,6 +944,74 @@ nodes would not pay either: factoring the matrix is 5 % of the sampler's block r
 run, and loading the transistors' equations the rest. So the 200 minutes that CI aims at would need the design
 review's own rows cut by two thirds, or faster transistor runs, which the step studies did not find; the wall
 time sits at the 30 minutes and moves with the machine. Both stay listed in ``signoff/pending``.
+
+Figures that moved with the 128 µm² coarse unit
+-----------------------------------------------
+
+The CI run of 98d0705 against that of 74e90cf (the 64 µm² unit), at tt / ss_cold / ff_hot. Every row is met
+but the pending ``amp_output_offset``, whose figure did not move. Rows not named here moved by about 1 % or
+less.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row)
+     - 64 µm² (74e90cf)
+     - 128 µm² (98d0705)
+   * - INL, worst of 10 samples (``inl_model``)
+     - 0.73 / 0.66 / 0.69 LSB
+     - 0.58 / 0.61 / 0.68 LSB
+   * - DNL, worst of 10 samples (``dnl_model``)
+     - -0.50 / -0.38 / -0.47 LSB
+     - -0.50 / -0.41 / -0.53 LSB
+   * - Offset, worst of 10 samples (``offset_model``)
+     - -0.25 / -0.21 / -0.23 LSB
+     - -0.17 / -0.15 / -0.18 LSB
+   * - MSB step sigma (``coarse_msb_step``), largest level error (``coarse_level_error``)
+     - 0.224, 0.57 LSB
+     - 0.159, 0.42 LSB
+   * - Sampling error (``sampling_error``)
+     - 0.095 / 0.147 / 0.062 LSB
+     - 0.022 / 0.045 / 0.032 LSB
+   * - Common-mode step at release (``top_release_step``), at ff, 1.08 V, 85 C
+     - 13.6 / 12.5 / 13.3 mV, 18.9 mV
+     - 6.5 / 4.5 / 6.4 mV, 9.3 mV
+   * - Least headroom below vdd (``top_plate_headroom``)
+     - 168 / 38.0 / 291 mV
+     - 170 / 41.0 / 291 mV
+   * - Sampler check against the model, and against a model without the sampling error
+       (``sampler_conversion_error``)
+     - 0.015 / 0.022 / 0.018, and 0.041 / 0.057 / 0.035 LSB
+     - 0.012 / 0.012 / 0.015, and 0.005 / 0.014 / 0.007 LSB
+   * - Held samples' HD2 and HD3 (``sampler_hd2``, ``sampler_hd3``)
+     - -128.2 / -113.8 / -129.9 and -107.7 / -102.2 / -109.5 dBc
+     - -124.7 / -104.1 / -133.6 and -110.0 / -104.5 / -114.3 dBc
+   * - Sampler track delay at zero input (t0, ``model_tone``'s block run)
+     - 209 / 310 / 166 ps
+     - 36 / 83 / 18 ps
+   * - SNDR and SFDR at 2 MS/s (``sndr_model``, ``sfdr_model``)
+     - 59.16 / 59.66 / 58.79 dB, 82.4 / 79.5 / 78.2 dB
+     - 59.19 / 59.70 / 59.04 dB, 82.0 / 82.7 / 78.9 dB
+   * - Analog power at tt (``analog_power_typical``)
+     - 0.357 mW
+     - 0.363 mW
+   * - Sampling switch R_on (``sampling_gate_ohm``)
+     - 17.2 / 25.5 / 15.0 Ω
+     - 17.6 / 26.5 / 15.2 Ω
+   * - At ff, 1.08 V, 85 C: headroom, sampling error
+     - 59.0 mV, 0.067 LSB
+     - 55.3 mV, 0.038 LSB
+   * - SNDR at 3 MS/s (``sndr_3msps_model``), held samples' SFDR (``sampler_sfdr``)
+     - 59.16 / 58.07 / 58.78 dB, 101.4 / 97.9 / 103.8 dBc
+     - 59.06 / 57.89 / 58.95 dB, 108.4 / 104.1 / 111.6 dBc
+   * - Segment-7 conversions with the model's codes (``segment7_model_codes``), selfcal at ff, 1.08 V
+     - 1 / 0 / 0 LSB, 1 LSB
+     - 0 / 0 / 0 LSB, 0 LSB
+
+The sampling error that the model adds at the fine sample fell below what the sampler check resolves, so a
+model without it no longer fails that row (design review C2). The track delay fell by a factor of five to
+six. The release step, the reference switches' and the phase buffers' widths all changed with the unit, and
+the cause of the shorter delay has not been traced.
 
 Figures that moved with the merged sampler check
 ------------------------------------------------

@@ -9,7 +9,7 @@ offset code and a slope code, found by the sequencer's own binary search against
 
 A conversion takes 16 clocks. The input is tracked for three clocks through NMOS switches onto the coarse
 array's bottom plates. Each side's switches share one bootstrapped gate that rides about 0.9 vdd above the
-input, so their on-resistance stays between 15 and 25 Ω over the input range at every corner. The bootstrap
+input, so their on-resistance stays between 15 and 26 Ω over the input range at every corner. The bootstrap
 capacitors charge in hold, so the first conversion after reset is not valid and must be discarded. Then the
 four coarse decisions are made through the amplifier, with the fine array holding the amplifier's zero-input output so that the
 amplifier's own offset cancels. In the transfer clock the centre half-unit switches in, the amplifier
@@ -22,9 +22,9 @@ kit's models, with the sampler and the fine array from their schematics and the 
 comparator) from its extracted layout. Model figures come from the real-number SystemVerilog model
 (``model/analog_model.sv``) driven by the unchanged sequencer, whose every parameter is taken from block runs
 of the same cells at the same corner and mismatch sample. Layout figures come from the drawn core. Every
-figure is from the CI run of ``signoff run`` on a clean clone of revision 475f974 (``.ci/run``, 2026-12-21),
-unless a table says otherwise; the CI run of 74e90cf (2026-12-22) gave every row the same figure but the
-sampler check's, which now runs in ``segment7`` (below); the plots are from ``make model-plots`` runs at tt with no mismatch.
+figure is from the CI run of ``signoff run`` on a clean clone of revision 98d0705 (``.ci/run``, 2026-12-22),
+the first with the 128 µm² coarse unit, unless a table says otherwise. The plots are from ``make model-plots``
+runs at tt with no mismatch.
 
 Pins
 ----
@@ -119,38 +119,38 @@ typical figure is at tt. A figure with mismatch is a sigma or a worst case over 
      - MS/s
      - 32 MHz clock, 16 clocks a conversion; 48 MHz for 3 MS/s
    * - INL after calibration, largest magnitude
-     - 0.66
-     - 0.73
-     - 0.73
+     - 0.58
+     - 0.58
+     - 0.68
      - LSB
      - ``model_linearity``, model, worst of 10 samples a corner
    * - DNL after calibration, most negative
+     - -0.53
      - -0.50
-     - -0.50
-     - -0.38
+     - -0.41
      - LSB
      - ``model_linearity``, model, worst of 10 samples a corner
    * - Offset after calibration, best-fit line at mid-scale
-     - -0.25
-     - -0.25
-     - -0.21
+     - -0.18
+     - -0.17
+     - -0.15
      - LSB
      - ``model_linearity``, model, worst of 10 samples a corner
    * - SNDR, -1 dBFS tone near Nyquist, 2 MS/s
-     - 58.79
-     - 59.16
-     - 59.66
+     - 59.04
+     - 59.19
+     - 59.70
      - dB
      - ``model_tone``, model, comparator noise 0.6 mV
    * - SFDR, same tone
-     - 78.2
-     - 82.4
-     - 82.4
+     - 78.9
+     - 82.0
+     - 82.7
      - dB
      - ``model_tone``, model
    * - Analog power at 2 MS/s
      -
-     - 0.357
+     - 0.363
      -
      - mW
      - ``power``, transistors with the extracted core
@@ -159,10 +159,10 @@ typical figure is at tt. A figure with mismatch is a sigma or a worst case over 
      - 0
      - 0
      - LSB
-     - ``selfcal``, transistors; 1 LSB at ff, 1.08 V, 85 °C and in one of the two mismatch samples
+     - ``selfcal``, transistors; 1 LSB in one of the two mismatch samples
    * - Segment-7 conversion error with the model's calibration codes
      -
-     - 1
+     - 0
      -
      - LSB
      - ``segment7``, transistors with the model's codes loaded, after a warm-up conversion
@@ -203,39 +203,39 @@ typical figure is at tt. A figure with mismatch is a sigma or a worst case over 
      - ns
      - ``comparator_decide``, extracted core
    * - Sampler k (top-plate swing over input), core as load
-     - 0.827
-     - 0.832
-     - 0.834
+     - 0.828
+     - 0.831
+     - 0.831
      -
      - the model's block run ``sampler_conversion.sp``, schematic
    * - Sampling error at the fine sample, largest of 32 points
-     - 0.032
-     - 0.045
-     - 0.065
+     - 0.013
+     - 0.016
+     - 0.017
      - LSB
      - the model's block run ``sampler_conversion.sp``, schematic, no mismatch
    * - Sampler track delay at zero input (t0)
-     - 166
-     - 209
-     - 310
+     - 18
+     - 36
+     - 83
      - ps
      - the model's block run ``sampler_tone.sp``, schematic
    * - Sampler HD3, -1 dBFS at 952 kHz
-     - -109.5
-     - -107.7
-     - -102.2
+     - -114.3
+     - -110.0
+     - -104.5
      - dBc
      - ``model_tone`` (``sampler_tone.sp``), schematic
    * - Sampling error, largest
-     - 0.062
-     - 0.095
-     - 0.147
+     - 0.022
+     - 0.022
+     - 0.045
      - LSB
      - ``sampler_track``, schematic
    * - Sampling switch R_on, worst over 0.2 to 1.0 V
      - 15
-     - 17
-     - 25
+     - 18
+     - 26
      - Ω
      - ``sampler_ron``, schematic
    * - Fine LSB at the amplifier output
@@ -246,10 +246,10 @@ typical figure is at tt. A figure with mismatch is a sigma or a worst case over 
      - ``fine_dac_steps``, schematic
    * - Coarse MSB step error with MIM mismatch, sigma
      -
-     - 0.224
+     - 0.159
      -
      - LSB
-     - ``coarse_levels``, 30 samples at tt; the limit is 0.22, listed in ``signoff/pending``
+     - ``coarse_levels``, 30 samples at tt
    * - Core area (residue amplifier and comparator)
      -
      - 5299
@@ -271,7 +271,7 @@ sample every other transition that could set a worst INL or DNL every 1/32 LSB, 
 whose own scans step 1/4 LSB, so every calibrated figure below is resolved to 1/32 LSB.
 
 Each figure is the worst of the ten fixed-seed mismatch samples that CI runs at each corner (revision
-475f974). Every block of a sample draws its own mismatch, and a sample number gives the same capacitor draws
+98d0705). Every block of a sample draws its own mismatch, and a sample number gives the same capacitor draws
 at the three corners, so the corners share their draws.
 
 .. list-table::
@@ -286,65 +286,65 @@ at the three corners, so the corners share their draws.
      - ff_hot before
      - ff_hot after
    * - Segment start error, largest (LSB): the offset trim found, then the INL left at a segment start
-     - 6.3
-     - 0.61
-     - 3.6
-     - 0.56
+     - 6.4
+     - 0.49
+     - 3.5
+     - 0.52
      - 9.6
-     - 0.65
+     - 0.64
    * - Segment gain error at the segment end, largest (LSB): the slope trim found, then the INL change across a segment
      - 1.5
-     - 0.56
-     - 0.6
-     - 0.53
-     - 2.6
-     - 0.53
+     - 0.41
+     - 0.5
+     - 0.44
+     - 2.5
+     - 0.62
    * - INL, largest magnitude (LSB)
-     - 10.2
-     - 0.73
-     - 2.68
-     - 0.66
+     - 10.4
+     - 0.58
+     - 2.60
+     - 0.61
      - 20.4
-     - 0.69
+     - 0.68
    * - DNL, most negative (LSB)
      - -1 (missing codes)
      - -0.50
      - -0.50
-     - -0.38
+     - -0.41
      - -1 (missing codes)
-     - -0.47
+     - -0.53
    * - Offset, best-fit line at mid-scale (LSB)
-     - 2.84
-     - -0.25
-     - 3.20
-     - -0.21
-     - 2.57
-     - -0.23
+     - 2.85
+     - -0.17
+     - 3.21
+     - -0.15
+     - 2.58
+     - -0.18
    * - MSB transition error T[512] - 512 (LSB)
-     - -1.13
-     - -0.30
+     - -0.88
+     - -0.20
      - 3.63
-     - -0.30
+     - -0.27
      - -1.13
-     - -0.36
+     - -0.27
    * - INL with both offsets forced to 3 sigma, either sign (LSB)
      -
+     - 0.59
      -
+     - 0.55
      -
-     - 0.62
-     -
-     - 0.69
+     - 0.63
    * - DNL with both offsets forced to 3 sigma, most negative (LSB)
-     -
-     -
      -
      - -0.44
      -
-     - -0.63
+     - -0.44
+     -
+     - -0.50
 
 No calibration ended at a rail, and the forced cases left no missing code next to a multiple of 64. In each
-corner's worst sample the worst INL falls within 8 codes of the coarse 5/6 transition at 384, where the
-uncalibrated coarse levels meet, and the worst DNL at codes 255, 423 and 883 (tt, ss_cold, ff_hot).
+corner's worst sample the worst INL falls at T[405], T[412] and T[245] (tt, ss_cold, ff_hot), inside segments
+of coarse codes 6 and 3, and the worst DNL at codes 527, 655 and 512.
 
 The amplifier's input offset (sigma 1.61, 1.64 and 1.59 mV at tt, ss_cold and ff_hot) and the comparator's
 (sigma 2.55, 2.55 and 2.52 mV at 0.8 V of common mode) are per-device figures from ``core_offsets``, 30
@@ -357,14 +357,62 @@ coarse decision's (0.77, 0.75 and 0.79 V at tt, ss_cold and ff_hot) and the fine
 array's block run. That run clocks the comparator as the converter does, and its common modes lie within
 2.1 mV of the whole converter's in both phases.
 
-The segment errors before calibration are smallest at ss_cold because its gain times k, 4.94 times 0.833, is
+The segment errors before calibration are smallest at ss_cold because its gain times k, 4.94 times 0.831, is
 closest to the fine array's nominal gain of 4.
 
 The model's sampler is read at the fine sample after each code's own trial path (``doc/corners.rst``). Its
-largest sampling error is 0.032 to 0.065 LSB at the three corners with no mismatch (``segment7``'s block runs).
-The whole converter on transistors puts its coarse top plates within 0.022 LSB of the model's 0.2 ns before the
+largest sampling error is 0.013 to 0.017 LSB at the three corners with no mismatch (``segment7``'s block runs).
+The whole converter on transistors puts its coarse top plates within 0.015 LSB of the model's 0.2 ns before the
 fine sample, at and between the block run's points (the sampler check in ``segment7``'s converter run, limit
-0.03 LSB). A model without the sampling error reads 0.035 to 0.057 LSB there and fails the row at every corner.
+0.03 LSB). A model without the sampling error reads 0.005 to 0.014 LSB there, so with the 128 µm² coarse unit
+the check bounds the model's sampling error but no longer shows that the model carries it. With the 64 µm²
+unit the error was 0.032 to 0.065 LSB and a model without it failed the row at every corner.
+
+The ten samples above are CI's. Over 100 capacitor draws at tt and at ff_hot (model, ``make linearity-draws``
+of revision 445b061) every draw keeps a fifth of each limit, that is INL within ±0.8 LSB and DNL at or above
+-0.72 LSB, and so do the directed cases with both offsets forced to 3 sigma:
+
+.. list-table::
+   :header-rows: 1
+
+   * - 100 draws a corner
+     - Limit
+     - A fifth to spare
+     - tt
+     - ff_hot
+   * - INL, mean and sigma of each draw's worst (LSB)
+     -
+     -
+     - 0.410, 0.073
+     - 0.458, 0.087
+   * - INL, worst draw (LSB)
+     - ±1.0
+     - ±0.8
+     - 0.659
+     - 0.739
+   * - DNL, worst draw (LSB)
+     - ≥ -0.9
+     - ≥ -0.72
+     - -0.563
+     - -0.594
+   * - Directed cases, worst INL and DNL (LSB)
+     -
+     -
+     - 0.612, -0.516
+     - 0.650, -0.594
+   * - Draws that keep a fifth of both limits
+     -
+     -
+     - 100 of 100
+     - 100 of 100
+
+.. figure:: figures/linearity_draws.png
+
+   Worst INL magnitude and most negative DNL of each of 100 draws at tt and ff_hot. Model, ``make
+   linearity-draws`` of revision 445b061, drawn by ``scripts/linearity_draws.py``.
+
+The margin comes from the 128 µm² coarse unit. With the 64 µm² unit of the first design three of the 100
+ff_hot draws kept less than a fifth (worst INL 0.855 LSB), and a directed case reached -0.750 LSB of DNL.
 
 Dynamic performance
 -------------------
@@ -389,30 +437,30 @@ plan's 0.6 mV, which is the 0.6 mV at every corner; the SNDR with the estimate a
      - ss_cold, 3 MS/s
      - ff_hot, 3 MS/s
    * - SNDR, comparator noise 0.6 mV (dB)
-     - 59.16
-     - 59.66
-     - 58.79
-     - 59.16
-     - 58.07
-     - 58.78
+     - 59.19
+     - 59.70
+     - 59.04
+     - 59.06
+     - 57.89
+     - 58.95
    * - SFDR (dB)
-     - 82.4
-     - 79.5
-     - 78.2
-     - 79.8
-     - 70.4
-     - 79.7
+     - 82.0
+     - 82.7
+     - 78.9
+     - 79.0
+     - 70.1
+     - 81.1
    * - ENOB (bits)
      - 9.54
      - 9.62
-     - 9.47
-     - 9.54
-     - 9.35
-     - 9.47
+     - 9.51
+     - 9.52
+     - 9.32
+     - 9.50
    * - SNDR with the comparator's .noise estimate (dB)
-     - 60.41
-     - 60.39
-     - 60.11
+     - 60.40
+     - 60.48
+     - 60.17
      -
      -
      -
@@ -428,25 +476,26 @@ the same CI run):
      - ss_cold
      - ff_hot
    * - HD2 (dBc)
-     - -128.2
-     - -113.8
-     - -129.9
+     - -124.7
+     - -104.1
+     - -133.6
    * - HD3 (dBc)
-     - -107.7
-     - -102.2
-     - -109.5
+     - -110.0
+     - -104.5
+     - -114.3
    * - SFDR (dBc)
-     - 101.4
-     - 97.9
-     - 103.8
+     - 108.4
+     - 104.1
+     - 111.6
 
 The bootstrapped sampling switches keep the track delay nearly independent of the input, so the held samples'
-harmonics lie 25 dB or more below the plan's -72 dBc at every corner.
+harmonics lie 32 dB or more below the plan's -72 dBc at every corner.
 
-The Walden figure of merit, P / (2^ENOB · fs), is 240 fJ per conversion step at 2 MS/s with the 0.357 mW of
+The Walden figure of merit, P / (2^ENOB · fs), is 244 fJ per conversion step at 2 MS/s with the 0.363 mW of
 the ``power`` run at tt and the ENOB of the 0.6 mV comparator noise. Power at 3 MS/s was not simulated. About
-0.33 mW of the 0.357 mW is the amplifier's 250 µA tail and its 25 µA bias, which do not depend on the clock, so
-160 fJ per step at 3 MS/s is an estimate made with the 2 MS/s power.
+0.33 mW of the 0.363 mW is the amplifier's 250 µA tail and its 25 µA bias, which do not depend on the clock, so
+165 fJ per step at 3 MS/s is an estimate made with the 2 MS/s power. The 128 µm² coarse unit added 0.006 mW,
+0.004 mW of it in the references, which charge twice the capacitance.
 
 Power by source
 ---------------
@@ -460,17 +509,17 @@ From the ``power`` run at tt: the whole converter on transistors converting a -1
    * - Source
      - Power (mW)
    * - vdd (amplifier, comparator, switch drivers)
-     - 0.321
+     - 0.323
    * - ibias (tail bias input)
      - 0.031
    * - vrefp
-     - 0.004
-   * - vrefn (it takes in 0.001 mW, counted as drawn)
-     - 0.001
+     - 0.008
+   * - vrefn (it takes in 0.002 mW, counted as drawn)
+     - 0.002
    * - vcmt
      - 0.0001
    * - Total
-     - 0.357
+     - 0.363
 
 Area
 ----
@@ -532,13 +581,13 @@ Figures
 
 .. figure:: figures/model_inl_dnl.png
 
-   INL and DNL at tt with the trims at zero and after calibration. Model, ``make model-plots``
-   (``scripts/plot_model.py``, bench ``model_linearity``).
+   INL and DNL at tt with the trims at zero and after calibration. Model, ``make model-plots`` of revision
+   445b061 (``scripts/plot_model.py``, bench ``model_linearity``).
 
 .. figure:: figures/model_spectrum.png
 
-   Spectrum of the -1 dBFS near-Nyquist tone at 2 MS/s at tt. Model, ``make model-plots`` (bench
-   ``model_tone``).
+   Spectrum of the -1 dBFS near-Nyquist tone at 2 MS/s at tt. Model, ``make model-plots`` of revision 445b061
+   (bench ``model_tone``).
 
 .. figure:: figures/amp_curve.png
 

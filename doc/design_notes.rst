@@ -416,3 +416,13 @@ On the schematic with the extracted core as load (``signoff sim`` of ``sampler_t
 ff, 1.08 V, 85 C, where it was 18.9 mV against 15 mV. The sampling error is 0.022, 0.045 and 0.032 LSB, where
 it was 0.095, 0.147 and 0.062 LSB. The MSB step's sigma over the 30 draws is 0.159 LSB against 0.22 (it was
 0.224), and the largest coarse level error 0.42 LSB at mean plus 3 sigma (it was 0.57).
+
+The 100 draws a corner of ``make linearity-draws`` at revision 445b061 (model) then kept a fifth of both
+limits in every draw at tt and ff_hot: the worst INL was 0.659 and 0.739 LSB, the worst DNL -0.563 and
+-0.594 LSB, and the directed cases reached 0.650 LSB and -0.594 LSB at worst (``doc/corners.rst``).
+
+In the CI run of 98d0705 every row but the pending amplifier output offset is met. Analog power at tt rose
+from 0.357 to 0.363 mW, 0.004 mW of it in the references. The held samples' track delay at zero input fell
+from 209 to 36 ps at tt, and we have not traced why. The sampling error that the model adds at the fine sample
+fell to 0.017 LSB at most, below what the sampler check resolves, so a model without it no longer fails that
+row (design review C2).

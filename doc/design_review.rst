@@ -222,8 +222,8 @@ that is not built yet (the drawing of the sampler and the fine array) and is lis
        mid-scale, and the MSB transition error T[512] - 512 is printed beside it. The datasheet says that the
        corners share their draws. CI runs ten draws a corner, and the three corners share them.
      - Row ``offset_model`` (``model_linearity``); ``tests/test_linearity.py`` for the fit. The INL and DNL
-       of 100 draws at tt and at ff_hot, with the directed cases: ``make linearity-draws`` of revision
-       74e90cf, in ``doc/corners.rst``.
+       of 100 draws at tt and at ff_hot, with the directed cases: ``make linearity-draws`` of revisions
+       74e90cf and 445b061 (after C2), in ``doc/corners.rst``.
    * - DR18
      - selfcal calibrated the offsets of segments 4, 6 and 7 and the slope of segment 7 only. Its inputs at
        382.8 and 383.65 LSB lie within 1.2 LSB of the coarse 5/6 transition, inside the coarse decision's
@@ -254,7 +254,8 @@ that is not built yet (the drawing of the sampler and the fine array) and is lis
      - Row ``sampler_conversion_error`` (now in ``segment7``'s converter run, after its four inputs): 0.015,
        0.022 and 0.018 LSB at tt, ss_cold and ff_hot, where a model without the error reads 0.041, 0.057 and
        0.035 LSB (``signoff sim`` of ``segment7`` at each corner, 2026-12-22). ``tests/test_sampler_check.py``
-       on the recorded runs.
+       on the recorded runs. Since C2 the error is at most 0.017 LSB and the row no longer rejects a model
+       without it (C2).
    * - C1
      - The sampling switches are NMOS with one bootstrapped gate per side in place of transmission gates, to
        meet the plan's HD3 at ss_cold (DR7, DR14). Cases read through: the first frame after a DC start
@@ -293,7 +294,8 @@ that is not built yet (the drawing of the sampler and the fine array) and is lis
        unit. The model's sampled kT/C takes 3.1 pF.
      - ``sampler_track`` (headroom 41.0 mV at ss_cold, release step 9.3 mV at ff, 1.08 V, 85 C) and
        ``coarse_levels`` (MSB step sigma 0.159 LSB, largest level error 0.42 LSB) from ``signoff sim`` on
-       2026-12-22; ``segment7`` at ss_cold; @@CI@@; the 100 draws of ``make linearity-draws`` in
+       2026-12-22; ``segment7`` at ss_cold; the CI run of 98d0705, where every row but the pending ``amp_output_offset`` is
+       met and ``power`` reads 0.363 mW against 0.357 mW before; the 100 draws of ``make linearity-draws`` in
        ``doc/corners.rst``.
 
 The sampler figures in DR11 and DR12 are from ``signoff sim`` runs of ``sampler_track`` on the schematic
