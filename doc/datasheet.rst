@@ -527,9 +527,9 @@ Area
 The drawn core is 5299 µm². The sampler and the fine array are not drawn yet. Their MIM capacitors alone,
 summed from the schematics' cap_cmim sizes, take 4085 µm² in the sampler's arrays (two sides of 16 units of
 128 µm²), 538 µm² in its two top-plate capacitors, 335 µm² in the top-plate short's bootstrap capacitor,
-1800 µm² in the two sampling-gate bootstraps and 830 µm² in the fine array, 7588 µm² in all. The coarse unit
-was 64 µm² until the margin study of the INL (design notes), which doubled it and added 2447 µm². That is an estimate from device areas, not a layout, and leaves out the switches,
-their drivers and the wiring. The sequencer, placed and routed by the stock OpenROAD flow (bench ``flow``),
+1800 µm² in the two sampling-gate bootstraps and 830 µm² in the fine array, 7588 µm² in all. That is an
+estimate from device areas, not a layout, and leaves out the switches, their drivers and the wiring. The
+coarse unit was 64 µm² until the margin study of the INL (design notes), which doubled it and added 2447 µm². The sequencer, placed and routed by the stock OpenROAD flow (bench ``flow``),
 has 29070 µm² of standard cells at 39 % utilisation (with the offset mask), so it is the largest block of the
 converter.
 
