@@ -129,10 +129,7 @@ $(BUILD)/cosim/model_agreement_top.vvp: $(SWEEP_SOURCES) Makefile
 	@mkdir -p $(BUILD)/cosim
 	iverilog -g2012 -Psweep_top.CONVERSIONS=16 -o $@ $(SWEEP_SOURCES)
 
-benches/model_agreement.sp: benches/model_agreement.py benches/long_sweep.py tests/cases/agreement_inputs.json
-	python3 benches/model_agreement.py --deck $@
-
-model-agreement: all $(BUILD)/cosim/model_agreement_top.vvp benches/model_agreement.sp
+model-agreement: all $(BUILD)/cosim/model_agreement_top.vvp
 	signoff sim benches/model_agreement.toml model_agreement --corner tt,ss_cold --out $(BUILD)/model_agreement
 
 # the sequencer through the stock OpenROAD flow, timed at the slow and fast corners (also a bench of CI)

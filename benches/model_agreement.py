@@ -1,7 +1,6 @@
 """model_agreement: the full calibration and 16 DC inputs on transistors, and the same inputs on the model after its
 own calibration at the corner."""
 
-import argparse
 import json
 import os
 import sys
@@ -11,21 +10,17 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from hawsegsar.blockruns import BlockRunError, setting_from_environment  # noqa: E402
+from hawsegsar.blockruns import BlockRunError, run_deck, setting_from_environment  # noqa: E402
 from hawsegsar.characterise import characterise  # noqa: E402
 from hawsegsar.measure import MeasurementError, code_errors, ideal_code, parse_conversions  # noqa: E402
 from hawsegsar.model import CLOCK_2MSPS, bench_image, parameter_text, run  # noqa: E402
-from long_sweep import (CALIBRATION_DONE, FIRST_INPUT, calibration_codes, deck_text, fine_common_mode,  # noqa: E402
-                        wall_minutes)
+from long_sweep import CALIBRATION_DONE, FIRST_INPUT, calibration_codes, deck_body, fine_common_mode  # noqa: E402
 
-ABOUT = ("the whole converter on transistors calibrates every offset and slope, then converts 16 DC inputs that the "
-         "model converts too")
 INPUTS = ROOT / "tests" / "cases" / "agreement_inputs.json"
 CONVERSIONS = 16
 STOP = 19e-6
 IMAGE = "model_agreement_top.vvp"
 FAULT_LSB = 1
-CELLS_LINE = ".include cells.spice"
 
 
 def input_levels(path=INPUTS):
@@ -68,18 +63,6 @@ def table_lines(rows):
     return lines
 
 
-def post_setting(folder):
-    """The corner's setting for the block runs. signoff names a header in SIGNOFF_HEADER but writes it for command
-    benches only, so for this deck it is cut from run.sp, whose lines above the cells are that header."""
-    header = os.environ.get("SIGNOFF_HEADER")
-    if header and not Path(header).is_file():
-        lines = (folder / "run.sp").read_text().splitlines()
-        if CELLS_LINE not in lines:
-            raise BlockRunError(f"{folder / 'run.sp'} has no line {CELLS_LINE!r} to end the header at")
-        Path(header).write_text("\n".join(lines[:lines.index(CELLS_LINE)]) + "\n")
-    return setting_from_environment(minutes=30)
-
-
 def model_conversions(setting, levels):
     """The model's own calibration at the corner, then the inputs, with its noise off as the transistor run has
     none."""
@@ -90,19 +73,28 @@ def model_conversions(setting, levels):
                calibrate=True, levels=levels)
 
 
-def report(folder, vdd):
-    log = (folder / "run.log").read_text(errors="replace")
+def main():
+    setting = setting_from_environment(minutes=120)
     levels = input_levels()
     started = time.time()
 
-    # calibration on transistors, then the model's
+    # transistors: the full calibration, then the inputs
+    link = setting.folder / IMAGE
+    link.unlink(missing_ok=True)
+    link.symlink_to(ROOT / "build" / "cosim" / IMAGE)
+    if not link.resolve().is_file():
+        raise BlockRunError(f"build/cosim/{IMAGE} is missing: run make model-agreement")
+    log = run_deck(setting, "model_agreement", deck_body("model_agreement", levels, STOP, IMAGE))
+    transistor_minutes = (time.time() - started) / 60
     for line in calibration_codes(log):
         print(f"transistors: {line}")
-    model = model_conversions(post_setting(folder), [levels[select] for select in sorted(levels)])
-    for segment, (offset, slope) in enumerate(zip(model.calibration.offsets, model.calibration.slopes)):
-        print(f"model: segment {segment} offset {offset - 256} slope {slope}")
     if CALIBRATION_DONE not in log:
         raise MeasurementError("the calibration on transistors never finished")
+
+    # the model's own calibration at the corner, then the same inputs
+    model = model_conversions(setting, [levels[select] for select in sorted(levels)])
+    for segment, (offset, slope) in enumerate(zip(model.calibration.offsets, model.calibration.slopes)):
+        print(f"model: segment {segment} offset {offset - 256} slope {slope}")
 
     rows, figures = agreement(log, levels, model.codes)
     for line in table_lines(rows):
@@ -111,21 +103,11 @@ def report(folder, vdd):
         print(f"{name} = {value}")
     print(f"rail_flag = {max(one['rail'] for one in parse_conversions(log))}")
     print(f"model_rail_flag = {model.calibration.rail}")
-    least, greatest = fine_common_mode(folder / "model_agreement.dat", vdd)
+    least, greatest = fine_common_mode(setting.folder / "model_agreement.dat", setting.vdd)
     print(f"fine_cm_min_v = {least:.4f}")
     print(f"fine_cm_max_v = {greatest:.4f}")
-    print(f"model_minutes = {(time.time() - started) / 60:.1f}")
-    print(f"wall_minutes = {wall_minutes(folder):.1f}")
-
-
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--deck", type=Path, help="write the deck here and stop")
-    arguments = parser.parse_args()
-    if arguments.deck:
-        arguments.deck.write_text(deck_text("model_agreement", ABOUT, input_levels(), STOP, IMAGE))
-        return
-    report(Path(os.environ.get("SIGNOFF_DIR", ".")), float(os.environ["SIGNOFF_VDD"]))
+    print(f"transistor_minutes = {transistor_minutes:.1f}")
+    print(f"wall_minutes = {(time.time() - started) / 60:.1f}")
 
 
 if __name__ == "__main__":

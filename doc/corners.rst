@@ -518,7 +518,7 @@ Transistors and model on the same inputs
 full calibration (every offset and slope) on the whole converter with the extracted core, at tt and at
 ss_cold, and then converts 16 DC inputs, one in each coarse code c and in its segment c mod 8, at 1.5 LSB into
 the segment for c < 8 and 6.5 LSB for c ≥ 8 (``tests/cases/agreement_inputs.json``). Every input lies half an
-LSB from a code edge. After the transistor run the bench's post step runs the block runs of the same corner
+LSB from a code edge. After the transistor run the same command bench runs the block runs of the same corner
 on the same netlists, and the model calibrates itself and converts the same 16 levels, with its noise off
 because the transistor transient has none. The run below was made on 2026-12-22 on the sources of
 revision 445b061 (the 128 µm² coarse unit), and took 28 and 29 minutes of wall time at tt and ss_cold, the

@@ -59,14 +59,20 @@ def test_tester_is_compiled_for_every_input():
     assert int(found.group(1)) == bench.CONVERSIONS
 
 
-@pytest.mark.parametrize("name", ["long_sweep", "model_agreement"])
-def test_committed_decks_are_current(name):
-    if name == "long_sweep":
-        text = long_sweep.deck_text(name, long_sweep.ABOUT, long_sweep.input_levels(), long_sweep.STOP,
-                                    "sweep_top.vvp")
-    else:
-        text = long_sweep.deck_text(name, bench.ABOUT, bench.input_levels(), bench.STOP, bench.IMAGE)
-    assert (ROOT / "benches" / f"{name}.sp").read_text() == text
+def test_committed_sweep_deck_is_current():
+    text = long_sweep.deck_text("long_sweep", long_sweep.ABOUT, long_sweep.input_levels(), long_sweep.STOP,
+                                "sweep_top.vvp")
+    assert (ROOT / "benches" / "long_sweep.sp").read_text() == text
+
+
+def test_body_runs_in_the_bench_folder():
+    body = long_sweep.deck_body("model_agreement", bench.input_levels(), bench.STOP, bench.IMAGE)
+    assert f'.include "{ROOT}/spice/hawsegsar.spice"' in body
+    assert f'sim_args=["./{bench.IMAGE}"]' in body
+    assert "$ROOT" not in body and "../spice" not in body
+    assert not body.lstrip().startswith("*") and ".end\n" not in body.replace(".endc", "")
+    assert "wrdata model_agreement.dat" in body
+    assert "+ 23.75, 1022.5, 24.25, 1022.5" in body
 
 
 def test_table_and_figures_known_answer():
@@ -96,31 +102,3 @@ def test_records_in_any_order_agree():
 def test_missing_or_garbled_record_fails(log, model):
     with pytest.raises(MeasurementError):
         bench.agreement(log, LEVELS, model)
-
-
-def post_folder(tmp_path, monkeypatch, deck):
-    (tmp_path / "run.sp").write_text(deck)
-    (tmp_path / "cells.spice").write_text("* cells\n")
-    for name, value in (("SIGNOFF_HEADER", tmp_path / "header.spice"), ("SIGNOFF_NETLIST", tmp_path / "cells.spice"),
-                        ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_SEED", "")):
-        monkeypatch.setenv(name, str(value))
-
-
-def test_post_step_cuts_its_header_from_the_deck(tmp_path, monkeypatch):
-    post_folder(tmp_path, monkeypatch, "* run at tt\n.lib models.lib mos_tt\n.temp 27\n.param vdd=1.2\n"
-                                       ".include cells.spice\nvsup vdd 0 {vdd}\n")
-    setting = bench.post_setting(tmp_path)
-    assert setting.header.read_text() == "* run at tt\n.lib models.lib mos_tt\n.temp 27\n.param vdd=1.2\n"
-    assert setting.netlist == (tmp_path / "cells.spice").resolve()
-
-
-def test_post_step_keeps_a_header_that_signoff_wrote(tmp_path, monkeypatch):
-    post_folder(tmp_path, monkeypatch, "* run\n.include cells.spice\n")
-    (tmp_path / "header.spice").write_text("* written by signoff\n")
-    assert bench.post_setting(tmp_path).header.read_text() == "* written by signoff\n"
-
-
-def test_post_step_without_the_cells_line_fails(tmp_path, monkeypatch):
-    post_folder(tmp_path, monkeypatch, "* run\n.include other.spice\n")
-    with pytest.raises(BlockRunError):
-        bench.post_setting(tmp_path)
