@@ -10,7 +10,8 @@ offset code and a slope code, found by the sequencer's own binary search against
 A conversion takes 16 clocks. The input is tracked for three clocks through NMOS switches onto the coarse
 array's bottom plates. Each side's switches share one bootstrapped gate that rides about 0.9 vdd above the
 input, so their on-resistance stays between 15 and 26 Ω over the input range at every corner. The bootstrap
-capacitors charge in hold, so the first conversion after reset is not valid and must be discarded. Then the
+capacitors charge in hold, so the first frame after reset is not valid, a calibration frame included. After
+reset, one conversion must be made and its code discarded before the converter calibrates. After the track, the
 four coarse decisions are made through the amplifier, with the fine array holding the amplifier's zero-input output so that the
 amplifier's own offset cancels. In the transfer clock the centre half-unit switches in, the amplifier
 settles, and the fine array samples its output (the fine sample). The first three fine decisions choose a
@@ -81,8 +82,15 @@ An input in segment 7 of coarse 5 meets the offsets of segments 4, 6 and 7 and t
 within the coarse decision's error budget of the coarse 5/6 transition may also resolve as coarse 6, and then
 its segment search passes segments 4, 2 and 1 and it converts in segment 0. The selfcal bench's top two inputs
 (382.8 and 383.65 LSB) are such inputs, so it calibrates the offsets of segments 0, 1, 2, 4, 6 and 7 and the
-slopes of segments 0 and 7 (offset mask 8'hd7, slope mask 8'h81), eight frames instead of sixteen. Every corner
-recalibrates before it is measured.
+slopes of segments 0 and 7 (offset mask 8'hd7, slope mask 8'h81), eight frames instead of sixteen.
+
+A calibration started straight after reset fails when the input was away from the first endpoint, because its
+first frame (segment 0's offset) is the first hold and its input was tracked through switches that were not yet
+boosted. Segment 0's codes then come out wrong, and the rail flag can be set.
+
+The codes hold only at the supply and temperature at which they were found. The converter must be recalibrated
+after either changes, and codes held across the stated supply and temperature ranges do not meet the INL limit.
+Every corner in this datasheet recalibrates before it is measured.
 
 Key parameters
 --------------

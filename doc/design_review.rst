@@ -297,6 +297,11 @@ that is not built yet (the drawing of the sampler and the fine array) and is lis
        2026-12-22; ``segment7`` at ss_cold; the CI run of 98d0705, where every row but the pending ``amp_output_offset`` is
        met and ``power`` reads 0.363 mW against 0.357 mW before; the 100 draws of ``make linearity-draws`` in
        ``doc/corners.rst``.
+   * - U1
+     - A calibration started straight after reset, input away from endpoint 0, holds through unboosted gates.
+     - serious
+     - The documents require one discarded conversion after reset.
+     - No bench. ``selfcal`` tracks endpoint 0 from reset.
 
 The sampler figures in DR11 and DR12 are from ``signoff sim`` runs of ``sampler_track`` on the schematic
 sampler with the extracted core as load. No requirement or limit was eased by any fix.

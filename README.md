@@ -27,7 +27,10 @@ the unchanged sequencer, whose every parameter comes from block runs of the same
 mismatch sample. The bench names are those of `signoff/hawsegsar.toml`, and
 `signoff sim signoff/hawsegsar.toml BENCH --corner C` repeats a run. Every figure is from the CI run of
 `signoff run` on a clean clone (`.ci/run`) of revision 98d0705, the first with the 128 µm² coarse unit. INL, DNL and offset are the worst of the ten
-fixed-seed mismatch samples that the rows run at each corner. INL and DNL after calibration are read from
+fixed-seed mismatch samples that the rows run at each corner. Each corner is calibrated at its own supply and
+temperature, and calibration codes hold only at the supply and temperature where they were found. The
+converter must be recalibrated after either changes, because codes held across the ranges miss the INL limit.
+INL and DNL after calibration are read from
 transitions sampled every 1/32 LSB wherever one could set a worst figure: the scan is dense near every segment
 boundary, and dense scans at the same trims then cover every other transition that its coarser reading leaves
 in doubt. The model's noise still moves a worst figure between runs with other noise draws: two such scans
@@ -124,8 +127,9 @@ comparator (right) has its input pair as a common-centroid quad and its latch mi
 Open items are listed in `signoff/pending`, and `signoff run` prints them as open: the amplifier's output offset
 with mismatch at ss_cold, the budgets that the crossings miss (the fine phase's common mode and the fine
 array's load), the amplifier's settling at the fine sample at ss_cold, the bootstrap devices' stress until the
-sampler is drawn, the bootstraps' droop in a long idle, and CI's time. The first conversion after reset is not valid,
-because the sampling switches' bootstraps charge in the first hold.
+sampler is drawn, the bootstraps' droop in a long idle, and CI's time. The first frame after reset is not valid,
+a calibration frame included, because the sampling switches' bootstraps charge in the first hold. One
+conversion must be made and discarded after reset before the converter calibrates.
 
 A whole CI run (`.ci/run` on a clean clone: build, tests and `signoff run` on both configurations at once)
 took 1826 s of wall time and 235 CPU minutes on 8 cores for revision 98d0705, and 1755 s and 226 minutes for
