@@ -28,8 +28,8 @@ mismatch sample. The bench names are those of `signoff/hawsegsar.toml`, and
 `signoff sim signoff/hawsegsar.toml BENCH --corner C` repeats a run. Every figure is from the CI run of
 `signoff run` on a clean clone (`.ci/run`) of revision 98d0705, the first with the 128 µm² coarse unit. INL, DNL and offset are the worst of the ten
 fixed-seed mismatch samples that the rows run at each corner. Each corner is calibrated at its own supply and
-temperature, and calibration codes hold only at the supply and temperature where they were found. The
-converter must be recalibrated after either changes, because codes held across the ranges miss the INL limit.
+temperature, and the calibration codes hold only there. The converter must be recalibrated after either
+changes, because codes held across the ranges miss the INL limit.
 INL and DNL after calibration are read from
 transitions sampled every 1/32 LSB wherever one could set a worst figure: the scan is dense near every segment
 boundary, and dense scans at the same trims then cover every other transition that its coarser reading leaves
